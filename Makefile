@@ -1,0 +1,26 @@
+PDK_ROOT ?= /opt/pdk
+
+.PHONY: all vectors test signoff function clean
+
+all: cal vectors
+
+include mk/cal.mk
+
+VECTOR_BENCHES := function access energy sense disturb leakage stress
+
+vectors: $(VECTOR_BENCHES:%=tests/cases/%.vec)
+
+tests/cases/%.vec: scripts/lamwell_vectors.py
+	python3 scripts/lamwell_vectors.py $*
+
+test: all
+	python3 -m pytest -q tests
+
+function: all
+	signoff sim signoff/lamwell.toml function --corner tt
+
+signoff: all
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+sense: calibrated read slice of two rows over 17 columns
+.param clock_edges=31
+.include $ROOT/benches/lamwell_inputs.inc
+.include $ROOT/benches/lamwell_cal_cosim.inc
+.include $ROOT/spice/lamwell_periphery.sp
+.include $ROOT/spice/lamwell_row.sp
+asource [v_start v_we v_a0 v_a1 v_a2 v_a3 v_d0 v_d1 v_d2 v_d3 v_d4 v_d5 v_d6 v_d7 v_d8 v_d9 v_d10 v_d11 v_d12 v_d13 v_d14 v_d15] lamwell_vectors
+.model lamwell_vectors d_source(input_file="$ROOT/tests/cases/sense.vec")
+
+xcal clk start rep_q code0 code1 code2 code3 cal_active ready cal_fail vdd 0 lamwell_cal_cosim
+xper clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 start code0 code1 code2 code3 cal_active rep_q dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb vdd 0 vpb vnb lamwell_periphery
+
+* rows 0, 1 in their tubs
+xrow0 sel0 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw0 pw0 vdd 0 vpb vnb lamwell_row
+xtubp0 pw0 nw0 sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=100
+xtubs0 0 nw0 sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=130
+xrow1 sel1 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw1 pw1 vdd 0 vpb vnb lamwell_row
+xtubp1 pw1 nw1 sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=100
+xtubs1 0 nw1 sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=130
+
+* the 14 rows left out: access-device junctions of dormant cells on every bitline, about 0.25 fF each
+cobl0 bl0 0 3.5f
+coblb0 blb0 0 3.5f
+cobl1 bl1 0 3.5f
+coblb1 blb1 0 3.5f
+cobl2 bl2 0 3.5f
+coblb2 blb2 0 3.5f
+cobl3 bl3 0 3.5f
+coblb3 blb3 0 3.5f
+cobl4 bl4 0 3.5f
+coblb4 blb4 0 3.5f
+cobl5 bl5 0 3.5f
+coblb5 blb5 0 3.5f
+cobl6 bl6 0 3.5f
+coblb6 blb6 0 3.5f
+cobl7 bl7 0 3.5f
+coblb7 blb7 0 3.5f
+cobl8 bl8 0 3.5f
+coblb8 blb8 0 3.5f
+cobl9 bl9 0 3.5f
+coblb9 blb9 0 3.5f
+cobl10 bl10 0 3.5f
+coblb10 blb10 0 3.5f
+cobl11 bl11 0 3.5f
+coblb11 blb11 0 3.5f
+cobl12 bl12 0 3.5f
+coblb12 blb12 0 3.5f
+cobl13 bl13 0 3.5f
+coblb13 blb13 0 3.5f
+cobl14 bl14 0 3.5f
+coblb14 blb14 0 3.5f
+cobl15 bl15 0 3.5f
+coblb15 blb15 0 3.5f
+corbl rbl 0 3.5f
+corblb rblb 0 3.5f
+
+* output loads
+cdout0 dout0 0 20f
+cdout1 dout1 0 20f
+cdout2 dout2 0 20f
+cdout3 dout3 0 20f
+cdout4 dout4 0 20f
+cdout5 dout5 0 20f
+cdout6 dout6 0 20f
+cdout7 dout7 0 20f
+cdout8 dout8 0 20f
+cdout9 dout9 0 20f
+cdout10 dout10 0 20f
+cdout11 dout11 0 20f
+cdout12 dout12 0 20f
+cdout13 dout13 0 20f
+cdout14 dout14 0 20f
+cdout15 dout15 0 20f
+cready ready 0 20f
+cfail cal_fail 0 20f
+
+.control
+save v(vdd) v(ready) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+tran 1n 1.6u
+linearize
+let half = v(vdd)[length(v(vdd))-1]/2
+
+* word 0 (all ones) read at edge 28, word 1 (all zeros) at edge 29
+let bit_errors = 0
+let check = 0
+while check lt 2
+  if check = 0
+    let sample = 100 + 28*50 + 20
+    let pattern = 65535
+  else
+    let sample = 100 + 29*50 + 20
+    let pattern = 0
+  end
+  let bit = 0
+  while bit lt 16
+    let expect = floor(pattern/2^bit) - 2*floor(pattern/2^(bit+1))
+    let got = v(dout{$&bit})[sample] gt half
+    if got ne expect
+      let bit_errors = bit_errors + 1
+    end
+    let bit = bit + 1
+  end
+  let check = check + 1
+end
+echo "bit_errors = $&bit_errors"
+let ready_end = v(ready)[1590] gt half
+let cal_fail_end = v(cal_fail)[1590] gt half
+echo "ready = $&ready_end"
+echo "cal_fail = $&cal_fail_end"
+
+.endc
+.end

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by reviewers who worked concrete
+cases through it. The table keeps each fault, its severity, the fix taken and the run that covers it.
+A state of "open" means the covering run is not built yet, and the item is on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering run and state
+   * - R1
+     - In this kit's section fs the NMOS are slow and the PMOS fast. A write at fs, 0.95 V, 0 C with a
+       minimum pull-up and an lvt access device sticks near 0.8 V. Writes had been planned at sf.
+     - high
+     - Corners fs_cold (writes) and sf_hot (read SNM). Pull-ups 0.42/0.5 against 0.42/0.15 lvt access
+       devices. Holding the n-well at VPB during writes stays in reserve as a write assist.
+     - function and sense_mismatch at fs_cold, read_snm at sf_hot; state in the README results table
+   * - R2
+     - The replica column had no output latch, so at the FSM's sampling edge rep_q was the precharge
+       level whatever the trial gave, and calibration kept code 1 or failed.
+     - high
+     - The replica column has the data column's set-reset latch, held from one sae to the next and
+       forced to fail by start.
+     - project row replica_held (function bench, every corner); the planted fault that removes the
+       latch is open
+   * - R3
+     - Starving only the NMOS slows only falling edges, so half the stages of an inverter chain do not
+       add delay and the guard step adds nothing.
+     - high
+     - The delay unit is an inverter pair, starved through a long NMOS and a long PMOS, and bit k
+       starves 2^k pairs.
+     - project rows delay_step_min, delay_step_max and their falling-edge twins (delay_line bench,
+       every corner)
+   * - R4
+     - With VDD up before VPB, the p+ sources at VDD in VPB wells are forward-biased and both
+       well switches conduct, joining VDD to VPB.
+     - high
+     - VPB and VNB come up before VDD and go down after it, and start is held high through the ramp.
+     - startup row (stress bench); the VDD-first crossing run is open
+   * - R5
+     - The weakest of 256 cells reads near 0.63 of nominal current, which at the first passing code
+       leaves about one step of margin over a data amplifier's offset.
+     - medium-high
+     - lvt cell NMOS, a replica access device lengthened to a cell about 3 sigma weak, a larger replica
+       amplifier with a built-in offset.
+     - sense_mismatch row; the 100-sample make target is open
+   * - R6
+     - At slow PMOS corners the level shifters are slow, so the wells are still moving when a
+       fixed-delay wlen rises.
+     - medium
+     - Switches to VDD and VSS in the row's own wells, current-limited shifter legs, and wlen taken from
+       a replica well driver with one row's well load.
+     - project row wells_at_wlen (function bench, every corner, schematic row); on the drawn row it is
+       open
+   * - R7
+     - A start pulse with the clock stopped never reaches a plain synchroniser, and start forcing code 0
+       at once shortens the sae of a read in flight.
+     - medium
+     - start sets both synchroniser stages asynchronously, and the code returns to 0 at the next rising
+       edge.
+     - logic bench and reset test, open
+   * - R8
+     - Ready one cycle early with code k still applied passes every row, and the cycle count was taken
+       from the synchronised fall.
+     - medium
+     - Cycles counted from the rise of a one-cycle request; ready changes with the guarded code, never
+       before it.
+     - calibration_cycles row (function bench); the logic bench is open
+   * - R9
+     - The write word line fell about 1 ns after clk fell, while the reopened latches passed the next
+       word's data.
+     - medium
+     - A write ends a self-timed delay after wlen, well before clk falls.
+     - function bench: inputs change 1 ns after each edge, consecutive words get opposite data
+   * - R10
+     - d_cosim draws no supply current, so the leakage row could pass without the logic.
+     - medium
+     - The leakage bench uses the FSM's synthesised netlist as the kit's standard-cell transistors.
+     - leakage bench prints logic_ua beside dormant_ua
+   * - R11
+     - Whole-macro stress at five corners and a long function run exceed the CI aim.
+     - medium
+     - Stress on a slice, the function bench kept under 15 minutes, longer sweeps as make targets.
+     - one full CI run on a clean clone, times in the README
+
+Second review
+-------------
+
+Two further cases came from reading the plan against the specification. Neither was simulated when it
+was entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering run and state
+   * - S1
+     - The FSM runs on sky130_fd_sc_hd cells at VDD (0.95 to 1.1 V), but the kit's slowest Liberty is
+       at 1.28 V and d_cosim has no gate delay. At ss, 0.95 V, 0 C the cells' high-threshold PMOS are
+       far slower, so paths can miss the 50 ns cycle or the code can still move when wlen starts the
+       delay line.
+     - high
+     - Calibration must also run at 20 MHz on the synthesised netlist as transistors at every corner,
+       with the code settled before wlen; other cells are chosen if it fails.
+     - project row on the transistor FSM, open (listed as cal_transistor_timing)
+   * - S2
+     - The code is calibrated once, but supply and temperature may move from 0.95 V, 0 C to 1.1 V,
+       70 C. The starved pfet_01v8 devices of the delay line speed up more than the lvt cell current,
+       so sae can fire at half the calibrated swing.
+     - high
+     - The line must be starved by devices that track the cell current, and a read with mismatch must
+       pass at the opposite supply and temperature extreme from calibration.
+     - project row for the cross-extreme read, open (listed as delay_tracking)

@@ -1,0 +1,3 @@
+stress scan without mos
+r1 a 0 1k
+.end
