@@ -7,7 +7,7 @@ asource [v_start v_we v_a0 v_a1 v_a2 v_a3 v_d0 v_d1 v_d2 v_d3 v_d4 v_d5 v_d6 v_d
 
 .control
 save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
-tran 1n 1.8u
+tran 1n 1.8u 0 5n
 let half = v(vdd)[length(v(vdd))-1]/2
 
 * word 15 read at edge 29 (dout falls from word 0's ones) and at edge 33 (dout rises)

@@ -3,12 +3,13 @@ lamwell delay line, code steps on both edges
 vdd vdd 0 {vdd}
 
 * wlen from a 500 ohm source with 100 ps edges
-vsrc src 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
+vsrc src 0 pwl(0 0 1n 0 1.1n {vdd} 41n {vdd} 41.1n 0)
 rsrc src in 500
 
 * one line per code, each driving its own sae net
-* sae load: 16 data and one replica sense amplifier plus the wire along 17 columns
-.param csae = 100f
+* sae load: 16 data columns at 6.7 fF and the replica at 9.4 fF of gate charge (116 fF at tt),
+* plus 45 um of wire along 17 columns, rounded up
+.param csae = 170f
 xline0 in 0 0 0 0 sae0 vdd 0 lamwell_delay_line
 csae0 sae0 0 {csae}
 xline1 in vdd 0 0 0 sae1 vdd 0 lamwell_delay_line
@@ -46,7 +47,7 @@ csae15 sae15 0 {csae}
 
 .control
 save v(in) v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7) v(sae8) v(sae9) v(sae10) v(sae11) v(sae12) v(sae13) v(sae14) v(sae15)
-tran 5p 21n
+tran 10p 81n
 let half = halfvdd
 let failures = 0
 let rise = vector(16)

@@ -79,7 +79,7 @@ cfail cal_fail 0 20f
 
 .control
 save v(vdd) v(ready) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n 3.2u
+tran 1n 3.2u 0 5n
 linearize
 let half = v(vdd)[length(v(vdd))-1]/2
 

@@ -7,7 +7,7 @@ asource [v_start v_we v_a0 v_a1 v_a2 v_a3 v_d0 v_d1 v_d2 v_d3 v_d4 v_d5 v_d6 v_d
 
 .control
 save v(vdd) v(vpb) v(vnb) i(vdd) i(vpb) i(vnb)
-tran 1n 2.3u
+tran 1n 2.3u 0 5n
 
 * power delivered by vdd, vpb and vnb
 let power = -(v(vdd)*i(vdd) + v(vpb)*i(vpb) + v(vnb)*i(vnb))

@@ -7,7 +7,7 @@ asource [v_start v_we v_a0 v_a1 v_a2 v_a3 v_d0 v_d1 v_d2 v_d3 v_d4 v_d5 v_d6 v_d
 
 .control
 save v(vdd) v(rep_q) v(xmacro.wlen) v(xmacro.nw0) v(xmacro.pw0) v(xmacro.nw1) v(xmacro.pw1) v(xmacro.nw2) v(xmacro.pw2) v(xmacro.nw3) v(xmacro.pw3) v(xmacro.nw4) v(xmacro.pw4) v(xmacro.nw5) v(xmacro.pw5) v(xmacro.nw6) v(xmacro.pw6) v(xmacro.nw7) v(xmacro.pw7) v(xmacro.nw8) v(xmacro.pw8) v(xmacro.nw9) v(xmacro.pw9) v(xmacro.nw10) v(xmacro.pw10) v(xmacro.nw11) v(xmacro.pw11) v(xmacro.nw12) v(xmacro.pw12) v(xmacro.nw13) v(xmacro.pw13) v(xmacro.nw14) v(xmacro.pw14) v(xmacro.nw15) v(xmacro.pw15) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n 4.61u
+tran 1n 4.61u 0 5n
 let half = v(vdd)[length(v(vdd))-1]/2
 
 * selected row's wells at the rise of wlen, reads of words 0 to 15

@@ -1,4 +1,5 @@
 leakage: dormant macro with data written and the clock stopped low
+.option gmin=1e-15
 .param clock_edges=17
 .include $ROOT/benches/lamwell_inputs.inc
 .include $ROOT/build/cal/lamwell_cal_cells.sp

@@ -1,4 +1,3 @@
-* lamwell_nwell_driver: row n-well to vdd while sel is high, to vpb while it is low
 .subckt lamwell_nwell_driver sel nw vdd vss vpb
 
 * input inverter, vdd domain, sized for the selb edge into the shifter at ss_cold
@@ -30,5 +29,5 @@ xbnc loadb   outb    vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * The vdd switch sits in the row n-well, so its body follows nw and its p+ at vdd is never forward-biased.
 * It is wide because it ends with only vdd of gate drive and must settle nw within 50 mV at ss_cold.
 xsp nw gatevpb vpb vpb sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsd nw gatevdd vdd nw  sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsd nw gatevdd vdd nw  sky130_fd_pr__pfet_01v8 w=28 l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58
 .ends lamwell_nwell_driver

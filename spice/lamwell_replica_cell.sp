@@ -1,4 +1,3 @@
-* lamwell_replica_cell: bit cell with qb tied to vdd, so rbl is always discharged
 .subckt lamwell_replica_cell rbl rblb wl nw pw vdd vss
 * pull-downs as in the cell
 xpd0 q   vdd vss pw sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

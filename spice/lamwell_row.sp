@@ -1,4 +1,3 @@
-* lamwell_row: 16 cells and the replica cell on one word line, in one deep n-well tub
 .include lamwell_cell.sp
 .include lamwell_replica_cell.sp
 .include lamwell_nwell_driver.sp
@@ -13,7 +12,7 @@
 * well and word-line drivers
 xnwell sel nw vdd vss vpb lamwell_nwell_driver
 xpwell sel pw vdd vss vnb lamwell_pwell_driver
-xwl sel wlen wl vdd vss lamwell_wl_driver
+xwl sel wlen wl nw vdd vss lamwell_wl_driver
 
 * cells, bit 0 nearest the word-line driver
 xc0 bl0 blb0 wl nw pw vdd vss lamwell_cell
