@@ -1,5 +1,5 @@
 disturb: rows 0 and 2 read back after 32 accesses of row 1 at 20 MHz
-.param clock_edges=63
+.param clock_edges=59
 .include $ROOT/benches/lamwell_inputs.inc
 .include $ROOT/benches/lamwell_cal_cosim.inc
 .include $ROOT/spice/lamwell_periphery.sp
@@ -79,19 +79,19 @@ cfail cal_fail 0 20f
 
 .control
 save v(vdd) v(ready) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n 3.2u 0 5n
+tran 1n 3.0u 0 5n
 linearize
 let half = v(vdd)[length(v(vdd))-1]/2
 
-* neighbours read back: word 0 (aaaa) at edge 60, word 2 (5555) at edge 61
+* neighbours read back: word 0 (aaaa) at edge 56, word 2 (5555) at edge 57
 let disturb_errors = 0
 let check = 0
 while check lt 2
   if check = 0
-    let sample = 100 + 60*50 + 20
+    let sample = 100 + 56*50 + 20
     let pattern = 43690
   else
-    let sample = 100 + 61*50 + 20
+    let sample = 100 + 57*50 + 20
     let pattern = 21845
   end
   let bit = 0

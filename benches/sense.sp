@@ -1,5 +1,5 @@
 sense: calibrated read slice of two rows over 17 columns
-.param clock_edges=31
+.param clock_edges=27
 .include $ROOT/benches/lamwell_inputs.inc
 .include $ROOT/benches/lamwell_cal_cosim.inc
 .include $ROOT/spice/lamwell_periphery.sp
@@ -76,19 +76,19 @@ cfail cal_fail 0 20f
 
 .control
 save v(vdd) v(ready) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n 1.6u 0 5n
+tran 1n 1.4u 0 5n
 linearize
 let half = v(vdd)[length(v(vdd))-1]/2
 
-* word 0 (all ones) read at edge 28, word 1 (all zeros) at edge 29
+* word 0 (all ones) read at edge 24, word 1 (all zeros) at edge 25
 let bit_errors = 0
 let check = 0
 while check lt 2
   if check = 0
-    let sample = 100 + 28*50 + 20
+    let sample = 100 + 24*50 + 20
     let pattern = 65535
   else
-    let sample = 100 + 29*50 + 20
+    let sample = 100 + 25*50 + 20
     let pattern = 0
   end
   let bit = 0
@@ -103,8 +103,8 @@ while check lt 2
   let check = check + 1
 end
 echo "bit_errors = $&bit_errors"
-let ready_end = v(ready)[1590] gt half
-let cal_fail_end = v(cal_fail)[1590] gt half
+let ready_end = v(ready)[1390] gt half
+let cal_fail_end = v(cal_fail)[1390] gt half
 echo "ready = $&ready_end"
 echo "cal_fail = $&cal_fail_end"
 

@@ -187,7 +187,7 @@ cfail cal_fail 0 20f
 
 .control
 * writes at edges 1 and 2, reads at edges 3 and 4, start held high through them
-tran 0.5n 400n
+tran 1n 360n 0 5n
 set filetype=ascii
 write stress.raw
 .endc

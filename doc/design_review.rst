@@ -92,8 +92,8 @@ A state of "open" means the covering run is not built yet, and the item is on si
 Second review
 -------------
 
-Two further cases came from reading the plan against the specification. Neither was simulated when it
-was entered.
+Two further cases came from reading the plan against the specification. S1 has since been simulated
+and holds; S2 has no bench yet.
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +111,10 @@ was entered.
        delay line.
      - high
      - Calibration must also run at 20 MHz on the synthesised netlist as transistors at every corner,
-       with the code settled before wlen; other cells are chosen if it fails.
-     - project row on the transistor FSM, open (listed as cal_transistor_timing)
+       with the code settled before wlen. The case holds: on the kit cells the code was still moving
+       4 ns after an edge at tt, and at ss_cold the logic kept code 15 instead of 7 (cal_cells bench,
+       schematic). Other cells are still to be chosen.
+     - project rows cal_transistor_code and cal_transistor_settle (cal_cells bench, every corner), open
    * - S2
      - The code is calibrated once, but supply and temperature may move from 0.95 V, 0 C to 1.1 V,
        70 C. The starved pfet_01v8 devices of the delay line speed up more than the lvt cell current,
@@ -120,4 +122,4 @@ was entered.
      - high
      - The line must be starved by devices that track the cell current, and a read with mismatch must
        pass at the opposite supply and temperature extreme from calibration.
-     - project row for the cross-extreme read, open (listed as delay_tracking)
+     - a project row for the cross-extreme read, not built yet (listed as delay_tracking)
