@@ -47,7 +47,7 @@ csae15 sae15 0 {csae}
 
 .control
 save v(in) v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7) v(sae8) v(sae9) v(sae10) v(sae11) v(sae12) v(sae13) v(sae14) v(sae15)
-tran 10p 81n
+tran 10p 81n 0 100p
 let half = halfvdd
 let failures = 0
 let rise = vector(16)

@@ -123,3 +123,35 @@ and holds; S2 has no bench yet.
      - The line must be starved by devices that track the cell current, and a read with mismatch must
        pass at the opposite supply and temperature extreme from calibration.
      - a project row for the cross-extreme read, not built yet (listed as delay_tracking)
+
+Changes to the plan since the review
+------------------------------------
+
+These changes were made during the first cut. None of them has had an independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - change
+     - reason
+     - covering run
+   * - The word-line driver's pull-up sits in the row n-well (lamwell_wl_driver has a port nw), and the
+       well switches and that pull-up are 0.18 um long.
+     - A dormant row leaked 142 nA at ff_hot through the 32 um pull-up and the short well switches.
+     - leakage bench (open), function bench
+   * - wlen follows an lvt nmos detector on the replica n-well and no p-well detector.
+     - No pfet_01v8 can sense a 0.6 V swing near vdd at ss_cold, and the p-well is switched by an nmos
+       with full gate drive.
+     - project row wells_at_wlen
+   * - The replica cell has two stacked 0.42/0.15 access devices in place of one lengthened device.
+     - The lengthened device was stronger than a 3 sigma weak cell at ss_cold and fs_cold.
+     - sense_mismatch row
+   * - The delay line is a tapped chain of unstarved inverter pairs with a tristate select.
+     - Starved pairs were about 10 ns a step at ss_cold. The specification asks for a current-starved
+       line, so this is open.
+     - delay_line bench, project rows delay_step_*
+   * - The control, decoder, columns and delay line form one subcircuit, lamwell_periphery, so the
+       slices and the macro share it.
+     - The sense, disturb and stress slices need the same periphery as the macro.
+     - every slice bench

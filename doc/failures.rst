@@ -107,3 +107,13 @@ Tie cells and isolation cells in synthesis
    abc first mapped to lpflow isolation cells and tied constants through conb cells, whose netlist holds
    a res_generic_po. lpflow and probe cells are excluded in dfflibmap and abc, and constants are tied to
    the rails.
+
+Tub diode current in trapezoidal transients
+   The first leakage run read 214.7 uA at ff_hot, 213.5 uA of it into vnb, while a row alone leaked
+   about 1 nA. The excess came from the kit's pw2dn tub diodes. A lone pw2dn at 2.1 V reverse bias,
+   run as a transient with the default trapezoidal integration, showed an anode current of exactly
+   2^-16 A (15.26 uA) at tt and -38 nA at ff_hot, while its cathode carried 3 pA and the operating
+   point gave zero. The diode's model card scales its charge through area = 1e12, so the step-to-step
+   charge difference is lost to rounding. With method=gear the same diode shows no anode current. The
+   leakage and energy benches of this cut still integrate with the trapezoidal rule, so their figures
+   carry this error and are listed as open.
