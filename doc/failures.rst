@@ -117,3 +117,9 @@ Tub diode current in trapezoidal transients
    charge difference is lost to rounding. With method=gear the same diode shows no anode current. The
    leakage and energy benches of this cut still integrate with the trapezoidal rule, so their figures
    carry this error and are listed as open.
+
+Reads fail at ss_cold
+   In the in-session sign-off run the access bench at ss_cold saw no dout transition and the disturb
+   bench at ss_cold read 16 wrong bits, while tt, ff_hot, fs_cold and sf_hot read back without error.
+   The pfet_01v8 pull-ups of the control, column latch and output paths are close to threshold at
+   0.95 V and 0 C. This is open.

@@ -43,14 +43,14 @@ that built this cut, so no row has a figure at every corner yet.
 
 | row | limit | figure, corner | source | state |
 |---|---|---|---|---|
-| function_typical (bit errors, 20 MHz) | 0 | FUNCTION_TT | FUNCTION_SRC | FUNCTION_STATE |
-| function (every corner) | 0 | FUNCTION_OTHER | signoff run (CI), schematic | open |
-| function_reads | at least 32 | READS_TT | FUNCTION_SRC | READS_STATE |
-| calibration_cycles | at most 24 | CYCLES_TT | FUNCTION_SRC | CYCLES_STATE |
-| calibration_pass | 0 | FAIL_TT | FUNCTION_SRC | FAIL_STATE |
-| sense_mismatch | 0 | 0 errors at tt, nominal devices (no mismatch sample yet) | signoff sim sense, schematic | open |
-| disturb | 0 | 0 at tt | signoff sim disturb, schematic | open at the other corners |
-| access | at most 20 ns (stretch 10) | not measured: the run timed out at 20 minutes when seven simulations shared the machine | signoff sim access, ss_cold | open |
+| function_typical (bit errors, 20 MHz) | 0 | not measured: the in-session run was stopped at its 60-minute time-out with the whole suite on the machine | function bench, schematic | open |
+| function (every corner) | 0 | not measured (ss_cold reads fail in the access and disturb benches; other corners stopped before the end) | signoff run (CI), schematic | open |
+| function_reads | at least 32 | not measured | function bench, schematic | open |
+| calibration_cycles | at most 24 | not measured | function bench, schematic | open |
+| calibration_pass | 0 | not measured | function bench, schematic | open |
+| sense_mismatch | 0 | 0 errors at tt, nominal devices (no mismatch sample yet); the same slice read and calibrated (ready 1, cal_fail 0) | signoff sim sense, schematic | open |
+| disturb | 0 | 0 at tt, ff_hot, fs_cold and sf_hot; 16 at ss_cold, where reads fail | signoff run (in-session CI), schematic | open |
+| access | at most 20 ns (stretch 10) | not measured: at ss_cold dout never changed, so the read fails there | signoff run (in-session CI), schematic | open |
 | leakage | at most 0.5 uA | 214.7 uA at ff_hot, 213.5 uA of it a trapezoidal-integration artifact of the tub diodes | signoff sim leakage, schematic | open |
 | leakage_ratio | at least 3 | 4.56 at ff_hot (7.50 at tt) | array_leakage bench, schematic, run before the well switches were lengthened | open until rerun |
 | read_snm | at least 60 mV | 168.2 mV at tt nominal; 68.4 to 81.4 mV over 3 samples at sf_hot | snm bench, schematic; the 30-sample run was not done | open |
@@ -60,15 +60,15 @@ that built this cut, so no row has a figure at every corner yet.
 | startup | 0 | not measured (time-out) | stress bench | open |
 | model_access, logic_bench, logic_reset, flow_* | | not built | | open |
 | delay_step_min / max (project) | 0.5 to 1.5 | 0.984 / 1.028 rising, 0.996 / 1.005 falling at tt | signoff sim delay_line, schematic | met at tt |
-| replica_held (project) | 0 | FUNCTION_SRC_REPQ | FUNCTION_SRC | REPQ_STATE |
-| wells_at_wlen (project) | at most 50 mV | WELLS_TT | FUNCTION_SRC | WELLS_STATE |
+| replica_held (project) | 0 | not measured | function bench, schematic | open |
+| wells_at_wlen (project) | at most 50 mV | not measured | function bench, schematic | open |
 | cal_transistor_code (project) | 0 | 0 at tt, 8 at ss_cold (kept code 15 instead of 7) | signoff sim cal_cells, kit-cell transistors | open |
 | cal_transistor_settle (project) | 0 | 7 late bits at tt and at ss_cold | signoff sim cal_cells | open |
 
 Bench times, one thread, schematic: sense at tt 5.4 minutes (27 cycles of the two-row slice),
 disturb at tt about 19 minutes with six other simulations on the machine, delay_line at tt 1.4
 minutes, cal_cells under a minute. The function bench at tt ran for more than 30 minutes of CPU
-time, against the 15 minutes planned, so that target is missed. CI_TIME
+time, against the 15 minutes planned, so that target is missed. The whole CI was started once at the end of the session, with the function time-out at 60 minutes; it had not finished when the session closed, so its wall time is not recorded. The time-out is now 80 minutes.
 
 
 ## Commands
