@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# writes spice/lamwell_delay_line.sp (tapped chain, one-hot nand selection)
+# writes spice/lamwell_delay_line.sp (tapped chain, two-level tristate tap select)
 # usage, from the project root: python3 scripts/lamwell_delay_line.py 0.42 1.26 0.84 1.68 1.5 3.0 4
 import sys
 wcn, wcp = float(sys.argv[1]), float(sys.argv[2])     # chain inverter
