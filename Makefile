@@ -6,14 +6,15 @@ all: cal vectors
 
 include mk/cal.mk
 
-VECTOR_BENCHES := function access energy sense disturb leakage stress
+VECTOR_BENCHES := function access sense disturb stress
 
-vectors: $(VECTOR_BENCHES:%=tests/cases/%.vec)
+vectors: $(VECTOR_BENCHES:%=tests/cases/%.vec) $(VECTOR_BENCHES:%=tests/cases/%.inc)
 
-tests/cases/%.vec: scripts/lamwell_vectors.py
+tests/cases/%.vec tests/cases/%.inc: scripts/lamwell_vectors.py
 	python3 scripts/lamwell_vectors.py $*
 
 test: all
+	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet --disable-pip-version-check pytest
 	python3 -m pytest -q tests
 
 function: all

@@ -1,5 +1,5 @@
 disturb: rows 0 and 2 read back after 32 accesses of row 1 at 20 MHz
-.param clock_edges=59
+.include $ROOT/tests/cases/disturb.inc
 .include $ROOT/benches/lamwell_inputs.inc
 .include $ROOT/benches/lamwell_cal_cosim.inc
 .include $ROOT/spice/lamwell_periphery.sp
@@ -79,26 +79,32 @@ cfail cal_fail 0 20f
 
 .control
 save v(vdd) v(ready) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n 3.0u 0 5n
-linearize
-let half = v(vdd)[length(v(vdd))-1]/2
+let tstop = clock_start + (last_access_edge + 1.5)*period
+tran 1n $&tstop 0 5n
+let tend = time[length(time) - 1]
+if tend lt tstop - 1n
+  echo "disturb: the transient stopped at $&tend s, before $&tstop s; no figure"
+  quit 1
+end
+let half = v(vdd)[length(v(vdd)) - 1]/2
 
-* neighbours read back: word 0 (aaaa) at edge 56, word 2 (5555) at edge 57
+* dout 20 ns after each read edge; a failed measure counts as an error
 let disturb_errors = 0
 let check = 0
 while check lt 2
-  if check = 0
-    let sample = 100 + 56*50 + 20
-    let pattern = 43690
-  else
-    let sample = 100 + 57*50 + 20
+  let edge = read_row0_edge
+  let pattern = 43690
+  if check eq 1
+    let edge = read_row2_edge
     let pattern = 21845
   end
+  let sample_at = clock_start + edge*period + 20n
   let bit = 0
   while bit lt 16
     let expect = floor(pattern/2^bit) - 2*floor(pattern/2^(bit+1))
-    let got = v(dout{$&bit})[sample] gt half
-    if got ne expect
+    let level = -99
+    meas tran level find v(dout{$&bit}) at=$&sample_at
+    if (level lt -1) or ((level gt half) ne expect)
       let disturb_errors = disturb_errors + 1
     end
     let bit = bit + 1
@@ -106,6 +112,5 @@ while check lt 2
   let check = check + 1
 end
 echo "disturb_errors = $&disturb_errors"
-
 .endc
 .end

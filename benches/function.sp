@@ -1,79 +1,212 @@
 function: calibration, checkerboard and inverse over 16 words at 20 MHz
-.param clock_edges=87
+.include $ROOT/tests/cases/function.inc
 .include $ROOT/benches/lamwell_inputs.inc
 .include $ROOT/benches/lamwell_macro_tb.inc
 asource [v_start v_we v_a0 v_a1 v_a2 v_a3 v_d0 v_d1 v_d2 v_d3 v_d4 v_d5 v_d6 v_d7 v_d8 v_d9 v_d10 v_d11 v_d12 v_d13 v_d14 v_d15] lamwell_vectors
 .model lamwell_vectors d_source(input_file="$ROOT/tests/cases/function.vec")
 
+* KLU with device bypass: the whole-macro run is several times faster, and a run at tt with and
+* without these options kept the same code and bit errors (README, Speed). rshunt keeps KLU out of
+* a stall at the tub diodes in the supply ramp, and no current figure is taken here.
+.options klu rshunt=1e12 bypass=1
+
 .control
-save v(vdd) v(rep_q) v(xmacro.wlen) v(xmacro.nw0) v(xmacro.pw0) v(xmacro.nw1) v(xmacro.pw1) v(xmacro.nw2) v(xmacro.pw2) v(xmacro.nw3) v(xmacro.pw3) v(xmacro.nw4) v(xmacro.pw4) v(xmacro.nw5) v(xmacro.pw5) v(xmacro.nw6) v(xmacro.pw6) v(xmacro.nw7) v(xmacro.pw7) v(xmacro.nw8) v(xmacro.pw8) v(xmacro.nw9) v(xmacro.pw9) v(xmacro.nw10) v(xmacro.pw10) v(xmacro.nw11) v(xmacro.pw11) v(xmacro.nw12) v(xmacro.pw12) v(xmacro.nw13) v(xmacro.pw13) v(xmacro.nw14) v(xmacro.pw14) v(xmacro.nw15) v(xmacro.pw15) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n 4.41u 0 5n
-let half = v(vdd)[length(v(vdd))-1]/2
-
-* selected row's wells at the rise of wlen, reads of words 0 to 15
-let well_error = 0
-let word = 0
-while word lt 16
-  let after = (100 + (38 + word)*50)*1e-9
-  meas tran wlen_at when v(xmacro.wlen)=$&half rise=1 td=$&after
-  meas tran nw_at find v(xmacro.nw{$&word}) at=$&wlen_at
-  meas tran pw_at find v(xmacro.pw{$&word}) at=$&wlen_at
-  meas tran vdd_at find v(vdd) at=$&wlen_at
-  let nw_error = abs(nw_at - vdd_at)
-  let pw_error = abs(pw_at)
-  if nw_error gt well_error
-    let well_error = nw_error
-  end
-  if pw_error gt well_error
-    let well_error = pw_error
-  end
-  let word = word + 1
+save v(vdd) v(clk) v(rep_q) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3)
++ v(xmacro.wlen) v(xmacro.xper.sae) v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl15) v(xmacro.blb15)
++ v(xmacro.nw0) v(xmacro.pw0) v(xmacro.nw1) v(xmacro.pw1) v(xmacro.nw2) v(xmacro.pw2) v(xmacro.nw3) v(xmacro.pw3)
++ v(xmacro.nw4) v(xmacro.pw4) v(xmacro.nw5) v(xmacro.pw5) v(xmacro.nw6) v(xmacro.pw6) v(xmacro.nw7) v(xmacro.pw7)
++ v(xmacro.nw8) v(xmacro.pw8) v(xmacro.nw9) v(xmacro.pw9) v(xmacro.nw10) v(xmacro.pw10) v(xmacro.nw11) v(xmacro.pw11)
++ v(xmacro.nw12) v(xmacro.pw12) v(xmacro.nw13) v(xmacro.pw13) v(xmacro.nw14) v(xmacro.pw14) v(xmacro.nw15) v(xmacro.pw15)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+let tstop = clock_start + (last_access_edge + 1.5)*period
+tran 1n $&tstop 0 5n
+let tend = time[length(time) - 1]
+if tend lt tstop - 1n
+  echo "function: the transient stopped at $&tend s, before $&tstop s; no figure"
+  quit 1
 end
-let well_error_mv = 1000*well_error
+let half = v(vdd)[length(v(vdd)) - 1]/2
+let high_phase = period/2
+let split_near = v(xmacro.blb0) - v(xmacro.bl0)
+let split_far = v(xmacro.blb15) - v(xmacro.bl15)
 
-linearize
+* every measured value starts at a failing level, so a failed meas cannot pass a check
 
-* replica result held from a trial's sae to the sampling edge that follows it
+* ready, flags and kept code
+let ready_at = -1
+meas tran ready_at when v(ready)=$&half rise=1
+let ready_edge = -1
+let cal_cycles = 999
+if ready_at gt clock_start
+  let ready_edge = floor((ready_at - clock_start)/period)
+  let cal_cycles = ready_edge - start_edge
+end
+let late = tend - 2n
+let fail_level = -99
+meas tran fail_level find v(cal_fail) at=$&late
+let cal_fail = 1
+if fail_level gt -1
+  let cal_fail = fail_level gt half
+end
+let code = 0
+let bit = 0
+while bit lt 4
+  let level = -99
+  meas tran level find v(code{$&bit}) at=$&late
+  if level lt -1
+    let code = -99
+  end
+  let code = code + (level gt half)*2^bit
+  let bit = bit + 1
+end
+
+* replica result: at the fall of each trial's sae and at the sampling edge that follows, a fail
+* before the last trial and a pass at it, and one trial for each code below the kept one
 let repq_held_errors = 0
-let edge = 4
-while edge lt 22
-  let latched = v(rep_q)[100 + (edge - 1)*50 + 20]
-  let sampled = v(rep_q)[100 + edge*50 - 1]
-  if (abs(latched - half) lt 0.6*half) or (abs(sampled - half) lt 0.6*half) or ((latched gt half) ne (sampled gt half))
+if ready_edge gt first_trial_edge
+  let edge = first_trial_edge
+  while edge lt ready_edge
+    let edge_at = clock_start + edge*period
+    let sae_fall = -1
+    meas tran sae_fall when v(xmacro.xper.sae)=$&half fall=1 td=$&edge_at
+    let latched = -99
+    if (sae_fall gt edge_at) and (sae_fall lt edge_at + high_phase)
+      meas tran latched find v(rep_q) at=$&sae_fall
+    end
+    let sample_at = edge_at + period - 0.2n
+    let sampled = -99
+    meas tran sampled find v(rep_q) at=$&sample_at
+    let want_pass = edge eq (ready_edge - 1)
+    if (latched lt -1) or (sampled lt -1)
+      let repq_held_errors = repq_held_errors + 1
+    else
+      if ((latched gt half) ne want_pass) or ((sampled gt half) ne want_pass)
+        let repq_held_errors = repq_held_errors + 1
+      end
+    end
+    let edge = edge + 1
+  end
+  if (cal_fail eq 0) and (code ne (ready_edge - first_trial_edge))
     let repq_held_errors = repq_held_errors + 1
   end
-  let edge = edge + 1
+else
+  let repq_held_errors = 99
 end
 
-* cycles from the start request (just after edge 0) to ready
-meas tran ready_at when v(ready)=$&half rise=1
-let cal_cycles = floor((ready_at - 100e-9) / 50e-9)
-let cal_fail = v(cal_fail)[4400] gt half
-let code = (v(code0)[4400] gt half) + 2*(v(code1)[4400] gt half) + 4*(v(code2)[4400] gt half) + 8*(v(code3)[4400] gt half)
-
-* reads at edges 38 to 53 (checkerboard) and 70 to 85 (inverse), sampled 20 ns after the edge
+* reads: dout 20 ns after each edge, the data split and sae at the fall of the 0.9 VDD mark
 let bit_errors = 0
 let reads_checked = 0
+let well_error = 0
+let split_min = 10
+let split_max = 0
+let sae_width = 100n
+let upper = 1.8*half
 let inverse = 0
 while inverse lt 2
+  let first = checker_read_edge
+  if inverse eq 1
+    let first = inverse_read_edge
+  end
   let word = 0
   while word lt 16
-    let sample = 100 + (38 + 32*inverse + word)*50 + 20
+    let edge_at = clock_start + (first + word)*period
+    let sample_at = edge_at + 20n
     let bit = 0
+    let read_ok = 1
     while bit lt 16
       let parity = bit + word + inverse
       let expect = parity - 2*floor(parity/2)
-      let got = v(dout{$&bit})[sample] gt half
-      if got ne expect
+      let level = -99
+      meas tran level find v(dout{$&bit}) at=$&sample_at
+      if (level lt -1) or ((level gt half) ne expect)
         let bit_errors = bit_errors + 1
+        let read_ok = 0
       end
       let bit = bit + 1
     end
-    let reads_checked = reads_checked + 1
+    let reads_checked = reads_checked + read_ok
+
+    * selected row's wells at the rise of wlen
+    let wlen_at = -1
+    meas tran wlen_at when v(xmacro.wlen)=$&half rise=1 td=$&edge_at
+    let nw_at = -99
+    let pw_at = -99
+    let vdd_at = -99
+    if (wlen_at gt edge_at) and (wlen_at lt edge_at + high_phase)
+      meas tran nw_at find v(xmacro.nw{$&word}) at=$&wlen_at
+      meas tran pw_at find v(xmacro.pw{$&word}) at=$&wlen_at
+      meas tran vdd_at find v(vdd) at=$&wlen_at
+    end
+    if (nw_at lt -1) or (pw_at lt -1) or (vdd_at lt -1)
+      let well_error = 9.99
+    else
+      if abs(nw_at - vdd_at) gt well_error
+        let well_error = abs(nw_at - vdd_at)
+      end
+      if abs(pw_at) gt well_error
+        let well_error = abs(pw_at)
+      end
+    end
+
+    * data split at the rise of sae, nearest and farthest column
+    let sae_at = -1
+    meas tran sae_at when v(xmacro.xper.sae)=$&half rise=1 td=$&edge_at
+    let near = -99
+    let far = -99
+    if (sae_at gt edge_at) and (sae_at lt edge_at + high_phase)
+      meas tran near find split_near at=$&sae_at
+      meas tran far find split_far at=$&sae_at
+    end
+    if (near lt -1) or (far lt -1)
+      let split_min = 0
+    else
+      let split_min = min(split_min, min(abs(near), abs(far)))
+      let split_max = max(split_max, max(abs(near), abs(far)))
+    end
+
+    * sae above 0.9 VDD
+    let sae_up = -1
+    let sae_down = -1
+    meas tran sae_up when v(xmacro.xper.sae)=$&upper rise=1 td=$&edge_at
+    if (sae_up gt edge_at) and (sae_up lt edge_at + high_phase)
+      meas tran sae_down when v(xmacro.xper.sae)=$&upper fall=1 td=$&sae_up
+    end
+    if sae_down gt sae_up
+      let sae_width = min(sae_width, sae_down - sae_up)
+    else
+      let sae_width = 0
+    end
     let word = word + 1
   end
   let inverse = inverse + 1
 end
+let well_error_mv = 1000*well_error
+let sae_split_mv = 1000*split_min
+let sae_split_max_mv = 1000*split_max
+let sae_width_ns = 1e9*sae_width
+
+* access path of word 1's first read, whose data differs from word 0's in every bit
+let edge_at = clock_start + (checker_read_edge + 1)*period
+let clk_at = -1
+let wlen_at = -1
+let sae_at = -1
+meas tran clk_at when v(clk)=$&half rise=1 td=$&edge_at
+meas tran wlen_at when v(xmacro.wlen)=$&half rise=1 td=$&edge_at
+meas tran sae_at when v(xmacro.xper.sae)=$&half rise=1 td=$&edge_at
+let dout_at = 0
+let dout_ok = 1
+let bit = 0
+while bit lt 16
+  let crossing = -1
+  meas tran crossing when v(dout{$&bit})=$&half cross=1 td=$&edge_at
+  if crossing lt edge_at
+    let dout_ok = 0
+  end
+  let dout_at = max(dout_at, crossing)
+  let bit = bit + 1
+end
+
 echo "bit_errors = $&bit_errors"
 echo "reads_checked = $&reads_checked"
 echo "cal_cycles = $&cal_cycles"
@@ -81,5 +214,20 @@ echo "cal_fail = $&cal_fail"
 echo "code = $&code"
 echo "repq_held_errors = $&repq_held_errors"
 echo "well_error_mv = $&well_error_mv"
+echo "sae_split_mv = $&sae_split_mv"
+echo "sae_split_max_mv = $&sae_split_max_mv"
+echo "sae_width_ns = $&sae_width_ns"
+if dout_ok and (clk_at gt edge_at) and (wlen_at gt clk_at) and (sae_at gt wlen_at) and (dout_at gt sae_at)
+  let clk_to_wlen_ns = 1e9*(wlen_at - clk_at)
+  let wlen_to_sae_ns = 1e9*(sae_at - wlen_at)
+  let sae_to_dout_ns = 1e9*(dout_at - sae_at)
+  let clk_to_dout_ns = 1e9*(dout_at - clk_at)
+  echo "clk_to_wlen_ns = $&clk_to_wlen_ns"
+  echo "wlen_to_sae_ns = $&wlen_to_sae_ns"
+  echo "sae_to_dout_ns = $&sae_to_dout_ns"
+  echo "clk_to_dout_ns = $&clk_to_dout_ns"
+else
+  echo "function: the access path of word 1 could not be timed"
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 sense: calibrated read slice of two rows over 17 columns
-.param clock_edges=27
+.include $ROOT/tests/cases/sense.inc
 .include $ROOT/benches/lamwell_inputs.inc
 .include $ROOT/benches/lamwell_cal_cosim.inc
 .include $ROOT/spice/lamwell_periphery.sp
@@ -75,38 +75,63 @@ cready ready 0 20f
 cfail cal_fail 0 20f
 
 .control
-save v(vdd) v(ready) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n 1.4u 0 5n
-linearize
-let half = v(vdd)[length(v(vdd))-1]/2
+save v(vdd) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+let tstop = clock_start + (last_access_edge + 1.5)*period
+tran 1n $&tstop 0 5n
+let tend = time[length(time) - 1]
+if tend lt tstop - 1n
+  echo "sense: the transient stopped at $&tend s, before $&tstop s; no figure"
+  quit 1
+end
+let half = v(vdd)[length(v(vdd)) - 1]/2
 
-* word 0 (all ones) read at edge 24, word 1 (all zeros) at edge 25
+* dout 20 ns after each read edge; a failed measure counts as an error
 let bit_errors = 0
 let check = 0
 while check lt 2
-  if check = 0
-    let sample = 100 + 24*50 + 20
-    let pattern = 65535
-  else
-    let sample = 100 + 25*50 + 20
+  let edge = read_ones_edge
+  let pattern = 65535
+  if check eq 1
+    let edge = read_zeros_edge
     let pattern = 0
   end
+  let sample_at = clock_start + edge*period + 20n
   let bit = 0
   while bit lt 16
     let expect = floor(pattern/2^bit) - 2*floor(pattern/2^(bit+1))
-    let got = v(dout{$&bit})[sample] gt half
-    if got ne expect
+    let level = -99
+    meas tran level find v(dout{$&bit}) at=$&sample_at
+    if (level lt -1) or ((level gt half) ne expect)
       let bit_errors = bit_errors + 1
     end
     let bit = bit + 1
   end
   let check = check + 1
 end
-echo "bit_errors = $&bit_errors"
-let ready_end = v(ready)[1390] gt half
-let cal_fail_end = v(cal_fail)[1390] gt half
-echo "ready = $&ready_end"
-echo "cal_fail = $&cal_fail_end"
 
+* a slice that did not calibrate has read nothing that counts, so all 32 bits are errors
+let late = tend - 2n
+let ready_level = -99
+let fail_level = -99
+meas tran ready_level find v(ready) at=$&late
+meas tran fail_level find v(cal_fail) at=$&late
+let calibrated = (ready_level gt half) and (fail_level gt -1) and (fail_level lt half)
+if calibrated eq 0
+  let bit_errors = 32
+end
+let code = 0
+let bit = 0
+while bit lt 4
+  let level = -99
+  meas tran level find v(code{$&bit}) at=$&late
+  if level lt -1
+    let code = -99
+  end
+  let code = code + (level gt half)*2^bit
+  let bit = bit + 1
+end
+echo "bit_errors = $&bit_errors"
+echo "calibrated = $&calibrated"
+echo "code = $&code"
 .endc
 .end

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Write the digital stimulus files of the macro benches (tests/cases/*.vec).
+"""Write the digital stimulus of the macro benches into tests/cases/.
 
-Each file is a d_source vector file: a time, then start, we, a0..a3, d0..d15.
-Inputs change 1 ns after a rising clock edge and are latched at the next one,
-so the access at edge j takes the inputs set at edge j - 1.
+For each bench, NAME.vec is a d_source vector file (a time, then start, we,
+a0..a3, d0..d15) and NAME.inc holds the clock edge count and the edges that
+the bench's measures use. Inputs change SETTLE_NS after a rising clock edge
+and are latched at the next one, so the access at edge j takes the inputs set
+at edge j - 1.
 """
 import argparse
 import pathlib
@@ -13,6 +15,11 @@ CLOCK_START_NS = 100.0
 PERIOD_NS = 50.0
 SETTLE_NS = 1.0
 RAMP_START_HIGH_NS = 70.0
+
+# start request from just after edge 0 to just after edge 1, synchroniser
+# release at edge 3, trials from edge 4, ready at edge 20 at the latest
+START_EDGE = 0
+FIRST_TRIAL_EDGE = 4
 CAL_EDGES = 21
 
 READ, WRITE = "r", "w"
@@ -23,50 +30,44 @@ def checker_word(word, inverse):
     return CHECKER[(word + inverse) % 2]
 
 
+def op(kind, word, data=0, label=None):
+    return (kind, word, data, label)
+
+
 def function_ops():
     ops = []
-    for inverse in (0, 1):
-        ops += [(WRITE, word, checker_word(word, inverse)) for word in range(16)]
-        ops += [(READ, word, 0) for word in range(16)]
+    for inverse, label in ((0, "checker_read"), (1, "inverse_read")):
+        ops += [op(WRITE, word, checker_word(word, inverse)) for word in range(16)]
+        ops += [op(READ, word, label=label if word == 0 else None) for word in range(16)]
     return ops
 
 
 def access_ops():
-    return [(WRITE, 15, 0x0000), (WRITE, 0, 0xFFFF), (READ, 0, 0), (READ, 15, 0),
-            (WRITE, 15, 0xFFFF), (WRITE, 0, 0x0000), (READ, 0, 0), (READ, 15, 0)]
-
-
-def energy_ops():
-    return [(WRITE, 0, 0xAAAA), (WRITE, 1, 0x5555)] + [(READ, cycle % 2, 0) for cycle in range(8)]
+    return [op(WRITE, 15, 0x0000), op(WRITE, 0, 0xFFFF), op(READ, 0), op(READ, 15, label="read_low"),
+            op(WRITE, 15, 0xFFFF), op(WRITE, 0, 0x0000), op(READ, 0), op(READ, 15, label="read_high")]
 
 
 def sense_ops():
-    return [(WRITE, 0, 0xFFFF), (WRITE, 1, 0x0000), (READ, 0, 0), (READ, 1, 0)]
+    return [op(WRITE, 0, 0xFFFF), op(WRITE, 1, 0x0000), op(READ, 0, label="read_ones"), op(READ, 1, label="read_zeros")]
 
 
 def disturb_ops():
-    ops = [(WRITE, 0, 0xAAAA), (WRITE, 2, 0x5555)]
+    ops = [op(WRITE, 0, 0xAAAA), op(WRITE, 2, 0x5555)]
     for cycle in range(32):
-        ops.append((WRITE, 1, 0xFFFF if cycle % 4 == 0 else 0x0000) if cycle % 2 == 0 else (READ, 1, 0))
-    return ops + [(READ, 0, 0), (READ, 2, 0)]
-
-
-def leakage_ops():
-    return [(WRITE, word, checker_word(word, 0)) for word in range(16)]
+        ops.append(op(WRITE, 1, 0xFFFF if cycle % 4 == 0 else 0x0000) if cycle % 2 == 0 else op(READ, 1))
+    return ops + [op(READ, 0, label="read_row0"), op(READ, 2, label="read_row2")]
 
 
 def stress_ops():
-    return [(WRITE, 0, 0xAAAA), (WRITE, 1, 0x5555), (READ, 0, 0), (READ, 1, 0)]
+    return [op(WRITE, 0, 0xAAAA), op(WRITE, 1, 0x5555), op(READ, 0), op(READ, 1)]
 
 
 BENCHES = {
-    # name: (operations, first access edge, start held through the accesses, then released)
+    # name: (operations, first access edge, start held high through the accesses)
     "function": (function_ops, CAL_EDGES + 1, False),
     "access": (access_ops, CAL_EDGES + 1, False),
-    "energy": (energy_ops, CAL_EDGES + 1, False),
     "sense": (sense_ops, CAL_EDGES + 1, False),
     "disturb": (disturb_ops, CAL_EDGES + 1, False),
-    "leakage": (leakage_ops, 1, True),
     "stress": (stress_ops, 1, True),
 }
 
@@ -75,36 +76,55 @@ def state(bit):
     return "1s" if bit else "0s"
 
 
+def edge_time_ns(edge):
+    return CLOCK_START_NS + edge * PERIOD_NS
+
+
 def vectors(name):
+    """Return the vector lines, the labelled edges and the edge count of one bench."""
     make_ops, first_edge, hold_start = BENCHES[name]
     ops = make_ops()
     lines = []
 
-    def emit(time_ns, start, op):
-        kind, word, data = op
+    def emit(time_ns, start, access):
+        kind, word, data, _ = access
         bits = [start, kind == WRITE] + [(word >> k) & 1 for k in range(4)] + [(data >> k) & 1 for k in range(16)]
         lines.append(f"{time_ns * 1e-9:.4e} " + " ".join(state(bit) for bit in bits))
 
-    idle = (READ, 0, 0)
+    idle = op(READ, 0)
     emit(0.0, 1, idle)
-    if hold_start:
-        for index, op in enumerate(ops):
-            emit(CLOCK_START_NS + (first_edge + index - 1) * PERIOD_NS + SETTLE_NS, 1, op)
-        emit(CLOCK_START_NS + (first_edge + len(ops) - 1) * PERIOD_NS + SETTLE_NS, 0, idle)
-        return lines, first_edge, len(ops)
+    if not hold_start:
+        emit(RAMP_START_HIGH_NS, 0, idle)
+        emit(edge_time_ns(START_EDGE) + SETTLE_NS, 1, idle)
+        emit(edge_time_ns(START_EDGE + 1) + SETTLE_NS, 0, idle)
+    start = 1 if hold_start else 0
+    for index, access in enumerate(ops):
+        emit(edge_time_ns(first_edge + index - 1) + SETTLE_NS, start, access)
+    last_edge = first_edge + len(ops) - 1
+    emit(edge_time_ns(last_edge) + SETTLE_NS, 0, idle)
 
-    emit(RAMP_START_HIGH_NS, 0, idle)
-    emit(CLOCK_START_NS + SETTLE_NS, 1, idle)
-    emit(CLOCK_START_NS + PERIOD_NS + SETTLE_NS, 0, idle)
-    for index, op in enumerate(ops):
-        emit(CLOCK_START_NS + (first_edge + index - 1) * PERIOD_NS + SETTLE_NS, 0, op)
-    emit(CLOCK_START_NS + (first_edge + len(ops) - 1) * PERIOD_NS + SETTLE_NS, 0, idle)
-    return lines, first_edge, len(ops)
+    edges = {"first_access_edge": first_edge, "last_access_edge": last_edge}
+    if not hold_start:
+        edges.update(start_edge=START_EDGE, first_trial_edge=FIRST_TRIAL_EDGE, cal_edges=CAL_EDGES)
+    for index, access in enumerate(ops):
+        if access[3]:
+            edges[f"{access[3]}_edge"] = first_edge + index
+    return lines, edges, last_edge + 2
+
+
+def include(name, edges, clock_edges):
+    lines = [f"* generated by scripts/lamwell_vectors.py: {name} bench clock and edges",
+             f".param clock_edges = {clock_edges}",
+             f".csparam clock_start = {CLOCK_START_NS * 1e-9:.4e}",
+             f".csparam period = {PERIOD_NS * 1e-9:.4e}",
+             f".csparam settle = {SETTLE_NS * 1e-9:.4e}"]
+    lines += [f".csparam {key} = {value}" for key, value in edges.items()]
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default="tests/cases", help="folder for the .vec files")
+    parser.add_argument("--out", default="tests/cases", help="folder for the .vec and .inc files")
     parser.add_argument("bench", nargs="*", default=sorted(BENCHES))
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
@@ -112,10 +132,12 @@ def main(argv=None):
     for name in args.bench:
         if name not in BENCHES:
             sys.exit(f"lamwell_vectors: no bench {name!r}; known: {', '.join(sorted(BENCHES))}")
-        lines, first_edge, count = vectors(name)
-        header = [f"* generated by scripts/lamwell_vectors.py: {name} bench, accesses at edges {first_edge} to {first_edge + count - 1}",
+        lines, edges, clock_edges = vectors(name)
+        header = [f"* generated by scripts/lamwell_vectors.py: {name} bench, accesses at edges "
+                  f"{edges['first_access_edge']} to {edges['last_access_edge']}",
                   "* time start we a0 a1 a2 a3 d0 .. d15"]
         (out / f"{name}.vec").write_text("\n".join(header + lines) + "\n")
+        (out / f"{name}.inc").write_text(include(name, edges, clock_edges))
 
 
 if __name__ == "__main__":

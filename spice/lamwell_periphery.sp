@@ -5,9 +5,9 @@
 .include lamwell_delay_line.sp
 
 .subckt lamwell_periphery clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 start code0 code1 code2 code3 cal_active rep_q dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb vdd vss vpb vnb
-xctl clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cal_active sae_raw al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 act wlen wen pre_n sae vdd vss vpb vnb lamwell_control
+xctl clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cal_active sae al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 act wlen wen pre_n rd_start vdd vss vpb vnb lamwell_control
 xdec al0 al1 al2 al3 act sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd vss lamwell_decoder
-xdly wlen code0 code1 code2 code3 sae_raw vdd vss lamwell_delay_line
+xdly rd_start code0 code1 code2 code3 sae vdd vss lamwell_delay_line
 
 * columns
 xcol0 bl0 blb0 pre_n wen dl0 sae dout0 vdd vss lamwell_column
@@ -26,43 +26,44 @@ xcol12 bl12 blb12 pre_n wen dl12 sae dout12 vdd vss lamwell_column
 xcol13 bl13 blb13 pre_n wen dl13 sae dout13 vdd vss lamwell_column
 xcol14 bl14 blb14 pre_n wen dl14 sae dout14 vdd vss lamwell_column
 xcol15 bl15 blb15 pre_n wen dl15 sae dout15 vdd vss lamwell_column
-xrcol rbl rblb pre_n sae start rep_q vdd vss lamwell_replica_column
+xrcol rbl rblb pre_n sae start act wlen rep_q vdd vss lamwell_replica_column
 
-* estimated wire loads: bitlines over 16 rows of about 4 um, metal 1 at about 0.15 fF/um
-cbl0 bl0 vss 10f
-cblb0 blb0 vss 10f
-cbl1 bl1 vss 10f
-cblb1 blb1 vss 10f
-cbl2 bl2 vss 10f
-cblb2 blb2 vss 10f
-cbl3 bl3 vss 10f
-cblb3 blb3 vss 10f
-cbl4 bl4 vss 10f
-cblb4 blb4 vss 10f
-cbl5 bl5 vss 10f
-cblb5 blb5 vss 10f
-cbl6 bl6 vss 10f
-cblb6 blb6 vss 10f
-cbl7 bl7 vss 10f
-cblb7 blb7 vss 10f
-cbl8 bl8 vss 10f
-cblb8 blb8 vss 10f
-cbl9 bl9 vss 10f
-cblb9 blb9 vss 10f
-cbl10 bl10 vss 10f
-cblb10 blb10 vss 10f
-cbl11 bl11 vss 10f
-cblb11 blb11 vss 10f
-cbl12 bl12 vss 10f
-cblb12 blb12 vss 10f
-cbl13 bl13 vss 10f
-cblb13 blb13 vss 10f
-cbl14 bl14 vss 10f
-cblb14 blb14 vss 10f
-cbl15 bl15 vss 10f
-cblb15 blb15 vss 10f
-crbl rbl vss 10f
-crblb rblb vss 10f
+* estimated wire loads: bitlines over 16 rows of about 10 um (a tub and the deep n-well spacing each),
+* metal 1 at about 0.15 fF/um
+cbl0 bl0 vss 25f
+cblb0 blb0 vss 25f
+cbl1 bl1 vss 25f
+cblb1 blb1 vss 25f
+cbl2 bl2 vss 25f
+cblb2 blb2 vss 25f
+cbl3 bl3 vss 25f
+cblb3 blb3 vss 25f
+cbl4 bl4 vss 25f
+cblb4 blb4 vss 25f
+cbl5 bl5 vss 25f
+cblb5 blb5 vss 25f
+cbl6 bl6 vss 25f
+cblb6 blb6 vss 25f
+cbl7 bl7 vss 25f
+cblb7 blb7 vss 25f
+cbl8 bl8 vss 25f
+cblb8 blb8 vss 25f
+cbl9 bl9 vss 25f
+cblb9 blb9 vss 25f
+cbl10 bl10 vss 25f
+cblb10 blb10 vss 25f
+cbl11 bl11 vss 25f
+cblb11 blb11 vss 25f
+cbl12 bl12 vss 25f
+cblb12 blb12 vss 25f
+cbl13 bl13 vss 25f
+cblb13 blb13 vss 25f
+cbl14 bl14 vss 25f
+cblb14 blb14 vss 25f
+cbl15 bl15 vss 25f
+cblb15 blb15 vss 25f
+crbl rbl vss 25f
+crblb rblb vss 25f
 
 * row selects across the decoder, column controls across 17 columns, wlen across 16 rows
 csel0 sel0 vss 3f
