@@ -1,12 +1,10 @@
 access: clock to valid data on word 15, both data values
 .include $ROOT/tests/cases/access.inc
 .include $ROOT/benches/lamwell_inputs.inc
+.include $ROOT/benches/lamwell_solver.inc
 .include $ROOT/benches/lamwell_macro_tb.inc
 asource [v_start v_we v_a0 v_a1 v_a2 v_a3 v_d0 v_d1 v_d2 v_d3 v_d4 v_d5 v_d6 v_d7 v_d8 v_d9 v_d10 v_d11 v_d12 v_d13 v_d14 v_d15] lamwell_vectors
 .model lamwell_vectors d_source(input_file="$ROOT/tests/cases/access.vec")
-
-* KLU with device bypass, as in the function bench
-.options klu rshunt=1e12 bypass=1
 
 .control
 save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -1,6 +1,7 @@
 disturb: rows 0 and 2 read back after 32 accesses of row 1 at 20 MHz
 .include $ROOT/tests/cases/disturb.inc
 .include $ROOT/benches/lamwell_inputs.inc
+.include $ROOT/benches/lamwell_solver.inc
 .include $ROOT/benches/lamwell_cal_cosim.inc
 .include $ROOT/spice/lamwell_periphery.sp
 .include $ROOT/spice/lamwell_row.sp

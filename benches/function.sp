@@ -1,14 +1,10 @@
 function: calibration, checkerboard and inverse over 16 words at 20 MHz
 .include $ROOT/tests/cases/function.inc
 .include $ROOT/benches/lamwell_inputs.inc
+.include $ROOT/benches/lamwell_solver.inc
 .include $ROOT/benches/lamwell_macro_tb.inc
 asource [v_start v_we v_a0 v_a1 v_a2 v_a3 v_d0 v_d1 v_d2 v_d3 v_d4 v_d5 v_d6 v_d7 v_d8 v_d9 v_d10 v_d11 v_d12 v_d13 v_d14 v_d15] lamwell_vectors
 .model lamwell_vectors d_source(input_file="$ROOT/tests/cases/function.vec")
-
-* KLU with device bypass: the whole-macro run is several times faster, and a run at tt with and
-* without these options kept the same code and bit errors (README, Speed). rshunt keeps KLU out of
-* a stall at the tub diodes in the supply ramp, and no current figure is taken here.
-.options klu rshunt=1e12 bypass=1
 
 .control
 save v(vdd) v(clk) v(rep_q) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3)

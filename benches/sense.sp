@@ -1,6 +1,7 @@
 sense: calibrated read slice of two rows over 17 columns
 .include $ROOT/tests/cases/sense.inc
 .include $ROOT/benches/lamwell_inputs.inc
+.include $ROOT/benches/lamwell_solver.inc
 .include $ROOT/benches/lamwell_cal_cosim.inc
 .include $ROOT/spice/lamwell_periphery.sp
 .include $ROOT/spice/lamwell_row.sp
@@ -75,7 +76,7 @@ cready ready 0 20f
 cfail cal_fail 0 20f
 
 .control
-save v(vdd) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(vdd) v(clk) v(xper.sae) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 let tstop = clock_start + (last_access_edge + 1.5)*period
 tran 1n $&tstop 0 5n
 let tend = time[length(time) - 1]
@@ -130,8 +131,27 @@ while bit lt 4
   let code = code + (level gt half)*2^bit
   let bit = bit + 1
 end
+
+* timing of the read of zeros after the read of ones, for solver comparisons
+let edge_at = clock_start + read_zeros_edge*period
+let clk_at = -1
+let sae_at = -1
+let dout_at = -1
+meas tran clk_at when v(clk)=$&half rise=1 td=$&edge_at
+meas tran sae_at when v(xper.sae)=$&half rise=1 td=$&edge_at
+meas tran dout_at when v(dout0)=$&half fall=1 td=$&edge_at
+if (clk_at gt edge_at) and (sae_at gt clk_at) and (dout_at gt sae_at)
+  let clk_to_sae_ns = 1e9*(sae_at - clk_at)
+  let clk_to_dout_ns = 1e9*(dout_at - clk_at)
+  echo "clk_to_sae_ns = $&clk_to_sae_ns"
+  echo "clk_to_dout_ns = $&clk_to_dout_ns"
+end
 echo "bit_errors = $&bit_errors"
 echo "calibrated = $&calibrated"
+if fail_level gt -1
+  let cal_fail = fail_level gt half
+  echo "cal_fail = $&cal_fail"
+end
 echo "code = $&code"
 .endc
 .end
