@@ -6,51 +6,74 @@
 .include lamwell_nwell_driver.sp
 .include lamwell_pwell_driver.sp
 
-.subckt lamwell_control clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cal_active sae_raw al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 act wlen wen pre_n sae vdd vss vpb vnb
+.subckt lamwell_control clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cal_active sae al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 act wlen wen pre_n rd_start vdd vss vpb vnb
 
-* clock buffer
-* pmos widths are large because pfet_01v8 drives far less than nfet_01v8 at ss_cold
-xck0 clk ckn vdd vss lamwell_inv wn=0.84 wp=3.0
-xck1 ckn ck vdd vss lamwell_inv wn=2.0 wp=10.0
-
-* calibration forces reads
-xcaln cal_active caln vdd vss lamwell_inv
-xweg0 we caln wegn vdd vss lamwell_nand2
-xweg1 wegn weg vdd vss lamwell_inv
+* latch clock
+* The latches close on the clk pin and on clkb, whose falling edge is an nfet edge one stage
+* after the pin. No latch timing waits on a pfet edge of the slow corners.
+xck0 clk clkb vdd vss lamwell_inv wn=3.0 wp=6.0
 
 * input latches, open while clk is low
-xlwe weg ck wel vdd vss lamwell_latch
-xwen0 wel weln vdd vss lamwell_inv
-xla0 a0 ck al0 vdd vss lamwell_latch
-xla1 a1 ck al1 vdd vss lamwell_latch
-xla2 a2 ck al2 vdd vss lamwell_latch
-xla3 a3 ck al3 vdd vss lamwell_latch
-xld0 d0 ck dl0 vdd vss lamwell_latch
-xld1 d1 ck dl1 vdd vss lamwell_latch
-xld2 d2 ck dl2 vdd vss lamwell_latch
-xld3 d3 ck dl3 vdd vss lamwell_latch
-xld4 d4 ck dl4 vdd vss lamwell_latch
-xld5 d5 ck dl5 vdd vss lamwell_latch
-xld6 d6 ck dl6 vdd vss lamwell_latch
-xld7 d7 ck dl7 vdd vss lamwell_latch
-xld8 d8 ck dl8 vdd vss lamwell_latch
-xld9 d9 ck dl9 vdd vss lamwell_latch
-xld10 d10 ck dl10 vdd vss lamwell_latch
-xld11 d11 ck dl11 vdd vss lamwell_latch
-xld12 d12 ck dl12 vdd vss lamwell_latch
-xld13 d13 ck dl13 vdd vss lamwell_latch
-xld14 d14 ck dl14 vdd vss lamwell_latch
-xld15 d15 ck dl15 vdd vss lamwell_latch
+xlwe we clk clkb wel_raw vdd vss lamwell_latch
+xlcal cal_active clk clkb call vdd vss lamwell_latch
+xla0 a0 clk clkb al0 vdd vss lamwell_latch
+xla1 a1 clk clkb al1 vdd vss lamwell_latch
+xla2 a2 clk clkb al2 vdd vss lamwell_latch
+xla3 a3 clk clkb al3 vdd vss lamwell_latch
+xld0 d0 clk clkb dl0 vdd vss lamwell_latch
+xld1 d1 clk clkb dl1 vdd vss lamwell_latch
+xld2 d2 clk clkb dl2 vdd vss lamwell_latch
+xld3 d3 clk clkb dl3 vdd vss lamwell_latch
+xld4 d4 clk clkb dl4 vdd vss lamwell_latch
+xld5 d5 clk clkb dl5 vdd vss lamwell_latch
+xld6 d6 clk clkb dl6 vdd vss lamwell_latch
+xld7 d7 clk clkb dl7 vdd vss lamwell_latch
+xld8 d8 clk clkb dl8 vdd vss lamwell_latch
+xld9 d9 clk clkb dl9 vdd vss lamwell_latch
+xld10 d10 clk clkb dl10 vdd vss lamwell_latch
+xld11 d11 clk clkb dl11 vdd vss lamwell_latch
+xld12 d12 clk clkb dl12 vdd vss lamwell_latch
+xld13 d13 clk clkb dl13 vdd vss lamwell_latch
+xld14 d14 clk clkb dl14 vdd vss lamwell_latch
+xld15 d15 clk clkb dl15 vdd vss lamwell_latch
 
-* access done: set by sae on a read or by the write timer, cleared while clk is low
-xds0 wel wdone dsw vdd vss lamwell_nand2
-xds1 weln sae_raw dsr vdd vss lamwell_nand2
-xds2 dsw dsr dset vdd vss lamwell_nand2
-xdl0 ckn dqn dq vdd vss lamwell_nor2
+* write select, calibration forces reads
+* cal_active is latched like we, so a change from the calibration logic just after the edge
+* cannot turn an access in flight into the other kind.
+xcaln call caln vdd vss lamwell_inv
+xweg0 wel_raw caln weln vdd vss lamwell_nand2
+xweg1 weln wel vdd vss lamwell_inv
+
+* read end
+* sae is taken at the far column and held off the done latch by one stage whose pull-down is a
+* 5 um nfet with its gate at vdd. A long nfet varies less over the corners than a long pfet
+* (about 3 times from ff_hot to ss_cold against 19), so the stage is sized at ff_hot to hold sae
+* for 1.5 times the data column's need at ss_cold. The switch sits at the vss end, because at
+* the top the long channel's own charge would pull dsr down at once.
+* sae rises slowly into its 170 fF at ss_cold, so it is sensed by an inverter with a threshold
+* near 0.3 V. It fires on reads only, so the path needs no write gating.
+xds1 sae sdx vdd vss lamwell_inv wn=1.68 wp=0.42
+xdd0 sdx sd0 vdd vss lamwell_inv wn=0.42 wp=2.0
+xdd1p dsr sd0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdd1s dsr vdd sdm vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.0 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+xdd1n sdm sd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
+
+* write end, the same stage started by wlen on a write
+xwt0 wlen wel wt0 vdd vss lamwell_nand2
+xwt1 wt0 wt1 vdd vss lamwell_inv wn=0.42 wp=1.26
+xwt2p dsw wt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwt2s dsw vdd wtm vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.0 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+xwt2n wtm wt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
+
+* done latch, cleared while clk is low
+* the pfets that end an access are on while the clock is stopped, so they are wide at no leakage cost
+xds2 dsw dsr dset vdd vss lamwell_nand2 wp=2.0
+xdl0 clkb dqn dq vdd vss lamwell_nor2
 xdl1 dset dq dqn vdd vss lamwell_nor2
 
 * act, high from the clock edge until the access is done
-xact0 ck dqn actn vdd vss lamwell_nand2 wn=1.68 wp=1.68
+* clk drives the nand's top device directly, so act follows the pin by one nfet and one pfet edge
+xact0 clk dqn actn vdd vss lamwell_nand2 wn=1.68 wp=4.0
 xact1 actn act vdd vss lamwell_inv wn=2.0 wp=10.0
 
 * replica well driver, same select path and well load as one row
@@ -64,33 +87,32 @@ xrtubs vss rnw sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=130
 crnw rnw vss 20f
 crpw rpw vss 20f
 
-* n-well detector: the lvt pull-up conducts until rnw is within about one lvt threshold of vdd.
-* No pmos can sense this swing at ss_cold (its threshold is near vdd), and the p-well needs no
-* detector because its switch to vss is an nmos with full gate drive.
+* n-well detector
+* The lvt follower pulls nwx down with rnw once rnw is within about one lvt threshold of vdd.
+* nwx then sits near 0.2 V at ss_cold, too close to vdd for a pfet gate, so nwx only releases
+* an nfet and the pull-up of nwok takes its full gate drive from actn. The p-well needs no
+* detector because its switch to vss is an nfet with full gate drive.
 xnd0 vdd rnw nwx vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pull-down only during an access
 xnd1 nwx act vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnd2 nwx nwok vdd vss lamwell_inv
+* ratioed stage, the nfet wins while nwx is above about 0.4 V
+xnd2 nwok nwx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnd3 nwok actn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* word-line enable after the detector, with settling margin on slow pmos edges
-xwl0 act nwok wlx vdd vss lamwell_nand2
-xwl1 wlx wly vdd vss lamwell_inv wn=0.42 wp=0.84 pl=0.3
-xwl2 wly wlz vdd vss lamwell_inv wn=1.0 wp=2.0
+* word-line enable
+* No long pfet here, since one at l = 0.3 held wlen back by about 10 ns at ss_cold.
+xwl0 act nwok wlx vdd vss lamwell_nand2 wp=2.0
+xwl1 wlx wly vdd vss lamwell_inv wn=0.42 wp=1.26
+xwl2 wly wlz vdd vss lamwell_inv wn=1.0 wp=6.0
 xwl3 wlz wlen vdd vss lamwell_inv wn=4.0 wp=20.0
 
-* self-timed write end
-xwt0 wlen wt0 vdd vss lamwell_inv nl=0.3 pl=0.3
-xwt1 wt0 wt1 vdd vss lamwell_inv nl=0.3 pl=0.3
-xwt2 wt1 wt2 vdd vss lamwell_inv nl=0.3 pl=0.3
-xwt3 wt2 wt3 vdd vss lamwell_inv nl=0.3 pl=0.3
-xwt4 wt3 wt4 vdd vss lamwell_inv nl=0.3 pl=0.3
-xwt5 wt4 wdone vdd vss lamwell_inv
+* delay-line start, reads only
+xrd0 wlen weln rdx vdd vss lamwell_nand2 wp=1.68
+xrd1 rdx rd_start vdd vss lamwell_inv wn=0.84 wp=2.0
 
 * column enables
 xwe0 wlen wel wenx vdd vss lamwell_nand2
 xwe1 wenx wen vdd vss lamwell_inv wn=2.0 wp=4.0
-xsa0 sae_raw weln saex vdd vss lamwell_nand2
-xsa1 saex sae vdd vss lamwell_inv wn=2.0 wp=4.0
-xpr0 ck pren0 vdd vss lamwell_inv wn=1.0 wp=2.0
+xpr0 clk pren0 vdd vss lamwell_inv wn=1.0 wp=2.0
 xpr1 pren0 pre_n vdd vss lamwell_inv wn=3.0 wp=6.0
 .ends lamwell_control
