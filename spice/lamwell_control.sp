@@ -107,8 +107,11 @@ xwl2 wly wlz vdd vss lamwell_inv wn=1.0 wp=6.0
 xwl3 wlz wlen vdd vss lamwell_inv wn=4.0 wp=20.0
 
 * delay-line start, reads only
-xrd0 wlen weln rdx vdd vss lamwell_nand2 wp=1.68
-xrd1 rdx rd_start vdd vss lamwell_inv wn=0.84 wp=2.0
+* The line starts with act, not wlen, so its fixed part runs while the wells swing. At 1.0 V the
+* pfet_01v8 logic of the line is several times slower than an lvt bitline, and started at wlen even
+* code 0 fired sae after the bitline had fully discharged. The replica read sets the code.
+xrd0 act weln rdx vdd vss lamwell_nand2 wp=1.68
+xrd1 rdx rd_start vdd vss lamwell_inv wn=1.5 wp=4.0
 
 * column enables
 xwe0 wlen wel wenx vdd vss lamwell_nand2
