@@ -337,22 +337,36 @@ xr15rep rbl rblb wl nw pw vdd 0 lamwell_replica_cell
 .save i(vdd) i(vnw) i(vpw) v(vdd)
 .control
 tran 0.5n 20n
+* preset to failing values, since a failed meas keeps its old one
+let vdd_dormant = 1
+let nw_dormant = 1
+let pw_dormant = 1
 meas tran vdd_dormant avg i(vdd) from=10n to=20n
 meas tran nw_dormant avg i(vnw) from=10n to=20n
 meas tran pw_dormant avg i(vpw) from=10n to=20n
+let dormant_a = abs(vdd_dormant) + abs(nw_dormant) + abs(pw_dormant)
+let dormant_ok = (abs(vdd_dormant) lt 1) and (abs(nw_dormant) lt 1) and (abs(pw_dormant) lt 1)
 
 * every well at vdd and vss
 let supply = v(vdd)[0]
 alter vnw = $&supply
 alter vpw = 0
 tran 0.5n 20n
+let vdd_switched = 1
+let nw_switched = 1
+let pw_switched = 1
 meas tran vdd_switched avg i(vdd) from=10n to=20n
 meas tran nw_switched avg i(vnw) from=10n to=20n
 meas tran pw_switched avg i(vpw) from=10n to=20n
-let switched_ua = (abs(vdd_switched) + abs(nw_switched) + abs(pw_switched)) * 1e6
-let dormant_ua_array = (abs(tran1.vdd_dormant) + abs(tran1.nw_dormant) + abs(tran1.pw_dormant)) * 1e6
+let switched_ok = (abs(vdd_switched) lt 1) and (abs(nw_switched) lt 1) and (abs(pw_switched) lt 1)
 
-let ratio = switched_ua / dormant_ua_array
-print dormant_ua_array switched_ua ratio
+if tran1.dormant_ok and switched_ok and (tran1.dormant_a gt 0)
+  let switched_ua = (abs(vdd_switched) + abs(nw_switched) + abs(pw_switched)) * 1e6
+  let dormant_ua_array = tran1.dormant_a * 1e6
+  let ratio = switched_ua / dormant_ua_array
+  print dormant_ua_array switched_ua ratio
+else
+  echo "array_leakage: a measure failed, no figure"
+end
 .endc
 .end

@@ -1,23 +1,134 @@
 energy: supply energy per read at 20 MHz, less leakage
-.param clock_edges=33
-.include $ROOT/benches/lamwell_inputs.inc
-.include $ROOT/benches/lamwell_macro_tb.inc
-asource [v_start v_we v_a0 v_a1 v_a2 v_a3 v_d0 v_d1 v_d2 v_d3 v_d4 v_d5 v_d6 v_d7 v_d8 v_d9 v_d10 v_d11 v_d12 v_d13 v_d14 v_d15] lamwell_vectors
-.model lamwell_vectors d_source(input_file="$ROOT/tests/cases/energy.vec")
+* Gear, because trapezoidal integration adds a spurious current in every pw2dn tub diode.
+.options method=gear
+* code 7 is the code that calibration keeps at tt in the present design
+.param code=7
+.include $ROOT/spice/lamwell.sp
+
+vdd vdd 0 {vdd}
+vpb vpb 0 {vpb}
+vnb vnb 0 {vnb}
+
+* clock from 50 ns, nine rising edges, then stopped low
+vclk clk_src 0 pulse(0 {vdd} 50n 100p 100p 24.9n 50n 9)
+rclk clk_src clk 200
+
+* a0 changes 1 ns after each edge, so the access at edge k reads word k mod 2
+va0 a0_src 0 pulse(0 {vdd} 51n 100p 100p 49.9n 100n 5)
+ra0 a0_src a0 500
+
+* fixed delay code, calibration idle
+vcode0 code0_src 0 {vdd * (code - 2 * floor(code / 2))}
+vcode1 code1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vcode2 code2_src 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vcode3 code3_src 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+rcode0 code0_src code0 500
+rcode1 code1_src code1 500
+rcode2 code2_src code2 500
+rcode3 code3_src code3 500
+vlow pin_low 0 0
+rcal pin_low cal_active 500
+rstart pin_low start 500
+rwe pin_low we 500
+ra1 pin_low a1 500
+ra2 pin_low a2 500
+ra3 pin_low a3 500
+rd0 pin_low d0 500
+rd1 pin_low d1 500
+rd2 pin_low d2 500
+rd3 pin_low d3 500
+rd4 pin_low d4 500
+rd5 pin_low d5 500
+rd6 pin_low d6 500
+rd7 pin_low d7 500
+rd8 pin_low d8 500
+rd9 pin_low d9 500
+rd10 pin_low d10 500
+rd11 pin_low d11 500
+rd12 pin_low d12 500
+rd13 pin_low d13 500
+rd14 pin_low d14 500
+rd15 pin_low d15 500
+crep rep_q 0 10f
+
+xmacro clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 start code0 code1 code2 code3 cal_active rep_q dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 vpb vnb lamwell
+cdout0 dout0 0 20f
+cdout1 dout1 0 20f
+cdout2 dout2 0 20f
+cdout3 dout3 0 20f
+cdout4 dout4 0 20f
+cdout5 dout5 0 20f
+cdout6 dout6 0 20f
+cdout7 dout7 0 20f
+cdout8 dout8 0 20f
+cdout9 dout9 0 20f
+cdout10 dout10 0 20f
+cdout11 dout11 0 20f
+cdout12 dout12 0 20f
+cdout13 dout13 0 20f
+cdout14 dout14 0 20f
+cdout15 dout15 0 20f
+
+* checkerboard data, so words 0 (0xaaaa) and 1 (0x5555) differ in every bit
+.ic v(xmacro.xrow0.xc0.q)=0 v(xmacro.xrow0.xc0.qb)={vdd} v(xmacro.xrow0.xc1.q)={vdd} v(xmacro.xrow0.xc1.qb)=0 v(xmacro.xrow0.xc2.q)=0 v(xmacro.xrow0.xc2.qb)={vdd} v(xmacro.xrow0.xc3.q)={vdd} v(xmacro.xrow0.xc3.qb)=0 v(xmacro.xrow0.xc4.q)=0 v(xmacro.xrow0.xc4.qb)={vdd} v(xmacro.xrow0.xc5.q)={vdd} v(xmacro.xrow0.xc5.qb)=0 v(xmacro.xrow0.xc6.q)=0 v(xmacro.xrow0.xc6.qb)={vdd} v(xmacro.xrow0.xc7.q)={vdd} v(xmacro.xrow0.xc7.qb)=0 v(xmacro.xrow0.xc8.q)=0 v(xmacro.xrow0.xc8.qb)={vdd} v(xmacro.xrow0.xc9.q)={vdd} v(xmacro.xrow0.xc9.qb)=0 v(xmacro.xrow0.xc10.q)=0 v(xmacro.xrow0.xc10.qb)={vdd} v(xmacro.xrow0.xc11.q)={vdd} v(xmacro.xrow0.xc11.qb)=0 v(xmacro.xrow0.xc12.q)=0 v(xmacro.xrow0.xc12.qb)={vdd} v(xmacro.xrow0.xc13.q)={vdd} v(xmacro.xrow0.xc13.qb)=0 v(xmacro.xrow0.xc14.q)=0 v(xmacro.xrow0.xc14.qb)={vdd} v(xmacro.xrow0.xc15.q)={vdd} v(xmacro.xrow0.xc15.qb)=0
+.ic v(xmacro.xrow1.xc0.q)={vdd} v(xmacro.xrow1.xc0.qb)=0 v(xmacro.xrow1.xc1.q)=0 v(xmacro.xrow1.xc1.qb)={vdd} v(xmacro.xrow1.xc2.q)={vdd} v(xmacro.xrow1.xc2.qb)=0 v(xmacro.xrow1.xc3.q)=0 v(xmacro.xrow1.xc3.qb)={vdd} v(xmacro.xrow1.xc4.q)={vdd} v(xmacro.xrow1.xc4.qb)=0 v(xmacro.xrow1.xc5.q)=0 v(xmacro.xrow1.xc5.qb)={vdd} v(xmacro.xrow1.xc6.q)={vdd} v(xmacro.xrow1.xc6.qb)=0 v(xmacro.xrow1.xc7.q)=0 v(xmacro.xrow1.xc7.qb)={vdd} v(xmacro.xrow1.xc8.q)={vdd} v(xmacro.xrow1.xc8.qb)=0 v(xmacro.xrow1.xc9.q)=0 v(xmacro.xrow1.xc9.qb)={vdd} v(xmacro.xrow1.xc10.q)={vdd} v(xmacro.xrow1.xc10.qb)=0 v(xmacro.xrow1.xc11.q)=0 v(xmacro.xrow1.xc11.qb)={vdd} v(xmacro.xrow1.xc12.q)={vdd} v(xmacro.xrow1.xc12.qb)=0 v(xmacro.xrow1.xc13.q)=0 v(xmacro.xrow1.xc13.qb)={vdd} v(xmacro.xrow1.xc14.q)={vdd} v(xmacro.xrow1.xc14.qb)=0 v(xmacro.xrow1.xc15.q)=0 v(xmacro.xrow1.xc15.qb)={vdd}
+.ic v(xmacro.xrow2.xc0.q)=0 v(xmacro.xrow2.xc0.qb)={vdd} v(xmacro.xrow2.xc1.q)={vdd} v(xmacro.xrow2.xc1.qb)=0 v(xmacro.xrow2.xc2.q)=0 v(xmacro.xrow2.xc2.qb)={vdd} v(xmacro.xrow2.xc3.q)={vdd} v(xmacro.xrow2.xc3.qb)=0 v(xmacro.xrow2.xc4.q)=0 v(xmacro.xrow2.xc4.qb)={vdd} v(xmacro.xrow2.xc5.q)={vdd} v(xmacro.xrow2.xc5.qb)=0 v(xmacro.xrow2.xc6.q)=0 v(xmacro.xrow2.xc6.qb)={vdd} v(xmacro.xrow2.xc7.q)={vdd} v(xmacro.xrow2.xc7.qb)=0 v(xmacro.xrow2.xc8.q)=0 v(xmacro.xrow2.xc8.qb)={vdd} v(xmacro.xrow2.xc9.q)={vdd} v(xmacro.xrow2.xc9.qb)=0 v(xmacro.xrow2.xc10.q)=0 v(xmacro.xrow2.xc10.qb)={vdd} v(xmacro.xrow2.xc11.q)={vdd} v(xmacro.xrow2.xc11.qb)=0 v(xmacro.xrow2.xc12.q)=0 v(xmacro.xrow2.xc12.qb)={vdd} v(xmacro.xrow2.xc13.q)={vdd} v(xmacro.xrow2.xc13.qb)=0 v(xmacro.xrow2.xc14.q)=0 v(xmacro.xrow2.xc14.qb)={vdd} v(xmacro.xrow2.xc15.q)={vdd} v(xmacro.xrow2.xc15.qb)=0
+.ic v(xmacro.xrow3.xc0.q)={vdd} v(xmacro.xrow3.xc0.qb)=0 v(xmacro.xrow3.xc1.q)=0 v(xmacro.xrow3.xc1.qb)={vdd} v(xmacro.xrow3.xc2.q)={vdd} v(xmacro.xrow3.xc2.qb)=0 v(xmacro.xrow3.xc3.q)=0 v(xmacro.xrow3.xc3.qb)={vdd} v(xmacro.xrow3.xc4.q)={vdd} v(xmacro.xrow3.xc4.qb)=0 v(xmacro.xrow3.xc5.q)=0 v(xmacro.xrow3.xc5.qb)={vdd} v(xmacro.xrow3.xc6.q)={vdd} v(xmacro.xrow3.xc6.qb)=0 v(xmacro.xrow3.xc7.q)=0 v(xmacro.xrow3.xc7.qb)={vdd} v(xmacro.xrow3.xc8.q)={vdd} v(xmacro.xrow3.xc8.qb)=0 v(xmacro.xrow3.xc9.q)=0 v(xmacro.xrow3.xc9.qb)={vdd} v(xmacro.xrow3.xc10.q)={vdd} v(xmacro.xrow3.xc10.qb)=0 v(xmacro.xrow3.xc11.q)=0 v(xmacro.xrow3.xc11.qb)={vdd} v(xmacro.xrow3.xc12.q)={vdd} v(xmacro.xrow3.xc12.qb)=0 v(xmacro.xrow3.xc13.q)=0 v(xmacro.xrow3.xc13.qb)={vdd} v(xmacro.xrow3.xc14.q)={vdd} v(xmacro.xrow3.xc14.qb)=0 v(xmacro.xrow3.xc15.q)=0 v(xmacro.xrow3.xc15.qb)={vdd}
+.ic v(xmacro.xrow4.xc0.q)=0 v(xmacro.xrow4.xc0.qb)={vdd} v(xmacro.xrow4.xc1.q)={vdd} v(xmacro.xrow4.xc1.qb)=0 v(xmacro.xrow4.xc2.q)=0 v(xmacro.xrow4.xc2.qb)={vdd} v(xmacro.xrow4.xc3.q)={vdd} v(xmacro.xrow4.xc3.qb)=0 v(xmacro.xrow4.xc4.q)=0 v(xmacro.xrow4.xc4.qb)={vdd} v(xmacro.xrow4.xc5.q)={vdd} v(xmacro.xrow4.xc5.qb)=0 v(xmacro.xrow4.xc6.q)=0 v(xmacro.xrow4.xc6.qb)={vdd} v(xmacro.xrow4.xc7.q)={vdd} v(xmacro.xrow4.xc7.qb)=0 v(xmacro.xrow4.xc8.q)=0 v(xmacro.xrow4.xc8.qb)={vdd} v(xmacro.xrow4.xc9.q)={vdd} v(xmacro.xrow4.xc9.qb)=0 v(xmacro.xrow4.xc10.q)=0 v(xmacro.xrow4.xc10.qb)={vdd} v(xmacro.xrow4.xc11.q)={vdd} v(xmacro.xrow4.xc11.qb)=0 v(xmacro.xrow4.xc12.q)=0 v(xmacro.xrow4.xc12.qb)={vdd} v(xmacro.xrow4.xc13.q)={vdd} v(xmacro.xrow4.xc13.qb)=0 v(xmacro.xrow4.xc14.q)=0 v(xmacro.xrow4.xc14.qb)={vdd} v(xmacro.xrow4.xc15.q)={vdd} v(xmacro.xrow4.xc15.qb)=0
+.ic v(xmacro.xrow5.xc0.q)={vdd} v(xmacro.xrow5.xc0.qb)=0 v(xmacro.xrow5.xc1.q)=0 v(xmacro.xrow5.xc1.qb)={vdd} v(xmacro.xrow5.xc2.q)={vdd} v(xmacro.xrow5.xc2.qb)=0 v(xmacro.xrow5.xc3.q)=0 v(xmacro.xrow5.xc3.qb)={vdd} v(xmacro.xrow5.xc4.q)={vdd} v(xmacro.xrow5.xc4.qb)=0 v(xmacro.xrow5.xc5.q)=0 v(xmacro.xrow5.xc5.qb)={vdd} v(xmacro.xrow5.xc6.q)={vdd} v(xmacro.xrow5.xc6.qb)=0 v(xmacro.xrow5.xc7.q)=0 v(xmacro.xrow5.xc7.qb)={vdd} v(xmacro.xrow5.xc8.q)={vdd} v(xmacro.xrow5.xc8.qb)=0 v(xmacro.xrow5.xc9.q)=0 v(xmacro.xrow5.xc9.qb)={vdd} v(xmacro.xrow5.xc10.q)={vdd} v(xmacro.xrow5.xc10.qb)=0 v(xmacro.xrow5.xc11.q)=0 v(xmacro.xrow5.xc11.qb)={vdd} v(xmacro.xrow5.xc12.q)={vdd} v(xmacro.xrow5.xc12.qb)=0 v(xmacro.xrow5.xc13.q)=0 v(xmacro.xrow5.xc13.qb)={vdd} v(xmacro.xrow5.xc14.q)={vdd} v(xmacro.xrow5.xc14.qb)=0 v(xmacro.xrow5.xc15.q)=0 v(xmacro.xrow5.xc15.qb)={vdd}
+.ic v(xmacro.xrow6.xc0.q)=0 v(xmacro.xrow6.xc0.qb)={vdd} v(xmacro.xrow6.xc1.q)={vdd} v(xmacro.xrow6.xc1.qb)=0 v(xmacro.xrow6.xc2.q)=0 v(xmacro.xrow6.xc2.qb)={vdd} v(xmacro.xrow6.xc3.q)={vdd} v(xmacro.xrow6.xc3.qb)=0 v(xmacro.xrow6.xc4.q)=0 v(xmacro.xrow6.xc4.qb)={vdd} v(xmacro.xrow6.xc5.q)={vdd} v(xmacro.xrow6.xc5.qb)=0 v(xmacro.xrow6.xc6.q)=0 v(xmacro.xrow6.xc6.qb)={vdd} v(xmacro.xrow6.xc7.q)={vdd} v(xmacro.xrow6.xc7.qb)=0 v(xmacro.xrow6.xc8.q)=0 v(xmacro.xrow6.xc8.qb)={vdd} v(xmacro.xrow6.xc9.q)={vdd} v(xmacro.xrow6.xc9.qb)=0 v(xmacro.xrow6.xc10.q)=0 v(xmacro.xrow6.xc10.qb)={vdd} v(xmacro.xrow6.xc11.q)={vdd} v(xmacro.xrow6.xc11.qb)=0 v(xmacro.xrow6.xc12.q)=0 v(xmacro.xrow6.xc12.qb)={vdd} v(xmacro.xrow6.xc13.q)={vdd} v(xmacro.xrow6.xc13.qb)=0 v(xmacro.xrow6.xc14.q)=0 v(xmacro.xrow6.xc14.qb)={vdd} v(xmacro.xrow6.xc15.q)={vdd} v(xmacro.xrow6.xc15.qb)=0
+.ic v(xmacro.xrow7.xc0.q)={vdd} v(xmacro.xrow7.xc0.qb)=0 v(xmacro.xrow7.xc1.q)=0 v(xmacro.xrow7.xc1.qb)={vdd} v(xmacro.xrow7.xc2.q)={vdd} v(xmacro.xrow7.xc2.qb)=0 v(xmacro.xrow7.xc3.q)=0 v(xmacro.xrow7.xc3.qb)={vdd} v(xmacro.xrow7.xc4.q)={vdd} v(xmacro.xrow7.xc4.qb)=0 v(xmacro.xrow7.xc5.q)=0 v(xmacro.xrow7.xc5.qb)={vdd} v(xmacro.xrow7.xc6.q)={vdd} v(xmacro.xrow7.xc6.qb)=0 v(xmacro.xrow7.xc7.q)=0 v(xmacro.xrow7.xc7.qb)={vdd} v(xmacro.xrow7.xc8.q)={vdd} v(xmacro.xrow7.xc8.qb)=0 v(xmacro.xrow7.xc9.q)=0 v(xmacro.xrow7.xc9.qb)={vdd} v(xmacro.xrow7.xc10.q)={vdd} v(xmacro.xrow7.xc10.qb)=0 v(xmacro.xrow7.xc11.q)=0 v(xmacro.xrow7.xc11.qb)={vdd} v(xmacro.xrow7.xc12.q)={vdd} v(xmacro.xrow7.xc12.qb)=0 v(xmacro.xrow7.xc13.q)=0 v(xmacro.xrow7.xc13.qb)={vdd} v(xmacro.xrow7.xc14.q)={vdd} v(xmacro.xrow7.xc14.qb)=0 v(xmacro.xrow7.xc15.q)=0 v(xmacro.xrow7.xc15.qb)={vdd}
+.ic v(xmacro.xrow8.xc0.q)=0 v(xmacro.xrow8.xc0.qb)={vdd} v(xmacro.xrow8.xc1.q)={vdd} v(xmacro.xrow8.xc1.qb)=0 v(xmacro.xrow8.xc2.q)=0 v(xmacro.xrow8.xc2.qb)={vdd} v(xmacro.xrow8.xc3.q)={vdd} v(xmacro.xrow8.xc3.qb)=0 v(xmacro.xrow8.xc4.q)=0 v(xmacro.xrow8.xc4.qb)={vdd} v(xmacro.xrow8.xc5.q)={vdd} v(xmacro.xrow8.xc5.qb)=0 v(xmacro.xrow8.xc6.q)=0 v(xmacro.xrow8.xc6.qb)={vdd} v(xmacro.xrow8.xc7.q)={vdd} v(xmacro.xrow8.xc7.qb)=0 v(xmacro.xrow8.xc8.q)=0 v(xmacro.xrow8.xc8.qb)={vdd} v(xmacro.xrow8.xc9.q)={vdd} v(xmacro.xrow8.xc9.qb)=0 v(xmacro.xrow8.xc10.q)=0 v(xmacro.xrow8.xc10.qb)={vdd} v(xmacro.xrow8.xc11.q)={vdd} v(xmacro.xrow8.xc11.qb)=0 v(xmacro.xrow8.xc12.q)=0 v(xmacro.xrow8.xc12.qb)={vdd} v(xmacro.xrow8.xc13.q)={vdd} v(xmacro.xrow8.xc13.qb)=0 v(xmacro.xrow8.xc14.q)=0 v(xmacro.xrow8.xc14.qb)={vdd} v(xmacro.xrow8.xc15.q)={vdd} v(xmacro.xrow8.xc15.qb)=0
+.ic v(xmacro.xrow9.xc0.q)={vdd} v(xmacro.xrow9.xc0.qb)=0 v(xmacro.xrow9.xc1.q)=0 v(xmacro.xrow9.xc1.qb)={vdd} v(xmacro.xrow9.xc2.q)={vdd} v(xmacro.xrow9.xc2.qb)=0 v(xmacro.xrow9.xc3.q)=0 v(xmacro.xrow9.xc3.qb)={vdd} v(xmacro.xrow9.xc4.q)={vdd} v(xmacro.xrow9.xc4.qb)=0 v(xmacro.xrow9.xc5.q)=0 v(xmacro.xrow9.xc5.qb)={vdd} v(xmacro.xrow9.xc6.q)={vdd} v(xmacro.xrow9.xc6.qb)=0 v(xmacro.xrow9.xc7.q)=0 v(xmacro.xrow9.xc7.qb)={vdd} v(xmacro.xrow9.xc8.q)={vdd} v(xmacro.xrow9.xc8.qb)=0 v(xmacro.xrow9.xc9.q)=0 v(xmacro.xrow9.xc9.qb)={vdd} v(xmacro.xrow9.xc10.q)={vdd} v(xmacro.xrow9.xc10.qb)=0 v(xmacro.xrow9.xc11.q)=0 v(xmacro.xrow9.xc11.qb)={vdd} v(xmacro.xrow9.xc12.q)={vdd} v(xmacro.xrow9.xc12.qb)=0 v(xmacro.xrow9.xc13.q)=0 v(xmacro.xrow9.xc13.qb)={vdd} v(xmacro.xrow9.xc14.q)={vdd} v(xmacro.xrow9.xc14.qb)=0 v(xmacro.xrow9.xc15.q)=0 v(xmacro.xrow9.xc15.qb)={vdd}
+.ic v(xmacro.xrow10.xc0.q)=0 v(xmacro.xrow10.xc0.qb)={vdd} v(xmacro.xrow10.xc1.q)={vdd} v(xmacro.xrow10.xc1.qb)=0 v(xmacro.xrow10.xc2.q)=0 v(xmacro.xrow10.xc2.qb)={vdd} v(xmacro.xrow10.xc3.q)={vdd} v(xmacro.xrow10.xc3.qb)=0 v(xmacro.xrow10.xc4.q)=0 v(xmacro.xrow10.xc4.qb)={vdd} v(xmacro.xrow10.xc5.q)={vdd} v(xmacro.xrow10.xc5.qb)=0 v(xmacro.xrow10.xc6.q)=0 v(xmacro.xrow10.xc6.qb)={vdd} v(xmacro.xrow10.xc7.q)={vdd} v(xmacro.xrow10.xc7.qb)=0 v(xmacro.xrow10.xc8.q)=0 v(xmacro.xrow10.xc8.qb)={vdd} v(xmacro.xrow10.xc9.q)={vdd} v(xmacro.xrow10.xc9.qb)=0 v(xmacro.xrow10.xc10.q)=0 v(xmacro.xrow10.xc10.qb)={vdd} v(xmacro.xrow10.xc11.q)={vdd} v(xmacro.xrow10.xc11.qb)=0 v(xmacro.xrow10.xc12.q)=0 v(xmacro.xrow10.xc12.qb)={vdd} v(xmacro.xrow10.xc13.q)={vdd} v(xmacro.xrow10.xc13.qb)=0 v(xmacro.xrow10.xc14.q)=0 v(xmacro.xrow10.xc14.qb)={vdd} v(xmacro.xrow10.xc15.q)={vdd} v(xmacro.xrow10.xc15.qb)=0
+.ic v(xmacro.xrow11.xc0.q)={vdd} v(xmacro.xrow11.xc0.qb)=0 v(xmacro.xrow11.xc1.q)=0 v(xmacro.xrow11.xc1.qb)={vdd} v(xmacro.xrow11.xc2.q)={vdd} v(xmacro.xrow11.xc2.qb)=0 v(xmacro.xrow11.xc3.q)=0 v(xmacro.xrow11.xc3.qb)={vdd} v(xmacro.xrow11.xc4.q)={vdd} v(xmacro.xrow11.xc4.qb)=0 v(xmacro.xrow11.xc5.q)=0 v(xmacro.xrow11.xc5.qb)={vdd} v(xmacro.xrow11.xc6.q)={vdd} v(xmacro.xrow11.xc6.qb)=0 v(xmacro.xrow11.xc7.q)=0 v(xmacro.xrow11.xc7.qb)={vdd} v(xmacro.xrow11.xc8.q)={vdd} v(xmacro.xrow11.xc8.qb)=0 v(xmacro.xrow11.xc9.q)=0 v(xmacro.xrow11.xc9.qb)={vdd} v(xmacro.xrow11.xc10.q)={vdd} v(xmacro.xrow11.xc10.qb)=0 v(xmacro.xrow11.xc11.q)=0 v(xmacro.xrow11.xc11.qb)={vdd} v(xmacro.xrow11.xc12.q)={vdd} v(xmacro.xrow11.xc12.qb)=0 v(xmacro.xrow11.xc13.q)=0 v(xmacro.xrow11.xc13.qb)={vdd} v(xmacro.xrow11.xc14.q)={vdd} v(xmacro.xrow11.xc14.qb)=0 v(xmacro.xrow11.xc15.q)=0 v(xmacro.xrow11.xc15.qb)={vdd}
+.ic v(xmacro.xrow12.xc0.q)=0 v(xmacro.xrow12.xc0.qb)={vdd} v(xmacro.xrow12.xc1.q)={vdd} v(xmacro.xrow12.xc1.qb)=0 v(xmacro.xrow12.xc2.q)=0 v(xmacro.xrow12.xc2.qb)={vdd} v(xmacro.xrow12.xc3.q)={vdd} v(xmacro.xrow12.xc3.qb)=0 v(xmacro.xrow12.xc4.q)=0 v(xmacro.xrow12.xc4.qb)={vdd} v(xmacro.xrow12.xc5.q)={vdd} v(xmacro.xrow12.xc5.qb)=0 v(xmacro.xrow12.xc6.q)=0 v(xmacro.xrow12.xc6.qb)={vdd} v(xmacro.xrow12.xc7.q)={vdd} v(xmacro.xrow12.xc7.qb)=0 v(xmacro.xrow12.xc8.q)=0 v(xmacro.xrow12.xc8.qb)={vdd} v(xmacro.xrow12.xc9.q)={vdd} v(xmacro.xrow12.xc9.qb)=0 v(xmacro.xrow12.xc10.q)=0 v(xmacro.xrow12.xc10.qb)={vdd} v(xmacro.xrow12.xc11.q)={vdd} v(xmacro.xrow12.xc11.qb)=0 v(xmacro.xrow12.xc12.q)=0 v(xmacro.xrow12.xc12.qb)={vdd} v(xmacro.xrow12.xc13.q)={vdd} v(xmacro.xrow12.xc13.qb)=0 v(xmacro.xrow12.xc14.q)=0 v(xmacro.xrow12.xc14.qb)={vdd} v(xmacro.xrow12.xc15.q)={vdd} v(xmacro.xrow12.xc15.qb)=0
+.ic v(xmacro.xrow13.xc0.q)={vdd} v(xmacro.xrow13.xc0.qb)=0 v(xmacro.xrow13.xc1.q)=0 v(xmacro.xrow13.xc1.qb)={vdd} v(xmacro.xrow13.xc2.q)={vdd} v(xmacro.xrow13.xc2.qb)=0 v(xmacro.xrow13.xc3.q)=0 v(xmacro.xrow13.xc3.qb)={vdd} v(xmacro.xrow13.xc4.q)={vdd} v(xmacro.xrow13.xc4.qb)=0 v(xmacro.xrow13.xc5.q)=0 v(xmacro.xrow13.xc5.qb)={vdd} v(xmacro.xrow13.xc6.q)={vdd} v(xmacro.xrow13.xc6.qb)=0 v(xmacro.xrow13.xc7.q)=0 v(xmacro.xrow13.xc7.qb)={vdd} v(xmacro.xrow13.xc8.q)={vdd} v(xmacro.xrow13.xc8.qb)=0 v(xmacro.xrow13.xc9.q)=0 v(xmacro.xrow13.xc9.qb)={vdd} v(xmacro.xrow13.xc10.q)={vdd} v(xmacro.xrow13.xc10.qb)=0 v(xmacro.xrow13.xc11.q)=0 v(xmacro.xrow13.xc11.qb)={vdd} v(xmacro.xrow13.xc12.q)={vdd} v(xmacro.xrow13.xc12.qb)=0 v(xmacro.xrow13.xc13.q)=0 v(xmacro.xrow13.xc13.qb)={vdd} v(xmacro.xrow13.xc14.q)={vdd} v(xmacro.xrow13.xc14.qb)=0 v(xmacro.xrow13.xc15.q)=0 v(xmacro.xrow13.xc15.qb)={vdd}
+.ic v(xmacro.xrow14.xc0.q)=0 v(xmacro.xrow14.xc0.qb)={vdd} v(xmacro.xrow14.xc1.q)={vdd} v(xmacro.xrow14.xc1.qb)=0 v(xmacro.xrow14.xc2.q)=0 v(xmacro.xrow14.xc2.qb)={vdd} v(xmacro.xrow14.xc3.q)={vdd} v(xmacro.xrow14.xc3.qb)=0 v(xmacro.xrow14.xc4.q)=0 v(xmacro.xrow14.xc4.qb)={vdd} v(xmacro.xrow14.xc5.q)={vdd} v(xmacro.xrow14.xc5.qb)=0 v(xmacro.xrow14.xc6.q)=0 v(xmacro.xrow14.xc6.qb)={vdd} v(xmacro.xrow14.xc7.q)={vdd} v(xmacro.xrow14.xc7.qb)=0 v(xmacro.xrow14.xc8.q)=0 v(xmacro.xrow14.xc8.qb)={vdd} v(xmacro.xrow14.xc9.q)={vdd} v(xmacro.xrow14.xc9.qb)=0 v(xmacro.xrow14.xc10.q)=0 v(xmacro.xrow14.xc10.qb)={vdd} v(xmacro.xrow14.xc11.q)={vdd} v(xmacro.xrow14.xc11.qb)=0 v(xmacro.xrow14.xc12.q)=0 v(xmacro.xrow14.xc12.qb)={vdd} v(xmacro.xrow14.xc13.q)={vdd} v(xmacro.xrow14.xc13.qb)=0 v(xmacro.xrow14.xc14.q)=0 v(xmacro.xrow14.xc14.qb)={vdd} v(xmacro.xrow14.xc15.q)={vdd} v(xmacro.xrow14.xc15.qb)=0
+.ic v(xmacro.xrow15.xc0.q)={vdd} v(xmacro.xrow15.xc0.qb)=0 v(xmacro.xrow15.xc1.q)=0 v(xmacro.xrow15.xc1.qb)={vdd} v(xmacro.xrow15.xc2.q)={vdd} v(xmacro.xrow15.xc2.qb)=0 v(xmacro.xrow15.xc3.q)=0 v(xmacro.xrow15.xc3.qb)={vdd} v(xmacro.xrow15.xc4.q)={vdd} v(xmacro.xrow15.xc4.qb)=0 v(xmacro.xrow15.xc5.q)=0 v(xmacro.xrow15.xc5.qb)={vdd} v(xmacro.xrow15.xc6.q)={vdd} v(xmacro.xrow15.xc6.qb)=0 v(xmacro.xrow15.xc7.q)=0 v(xmacro.xrow15.xc7.qb)={vdd} v(xmacro.xrow15.xc8.q)={vdd} v(xmacro.xrow15.xc8.qb)=0 v(xmacro.xrow15.xc9.q)=0 v(xmacro.xrow15.xc9.qb)={vdd} v(xmacro.xrow15.xc10.q)={vdd} v(xmacro.xrow15.xc10.qb)=0 v(xmacro.xrow15.xc11.q)=0 v(xmacro.xrow15.xc11.qb)={vdd} v(xmacro.xrow15.xc12.q)={vdd} v(xmacro.xrow15.xc12.qb)=0 v(xmacro.xrow15.xc13.q)=0 v(xmacro.xrow15.xc13.qb)={vdd} v(xmacro.xrow15.xc14.q)={vdd} v(xmacro.xrow15.xc14.qb)=0 v(xmacro.xrow15.xc15.q)=0 v(xmacro.xrow15.xc15.qb)={vdd}
 
 .control
-save v(vdd) v(vpb) v(vnb) i(vdd) i(vpb) i(vnb)
-tran 1n 2.1u 0 5n
+save v(vdd) v(vpb) v(vnb) i(vdd) i(vpb) i(vnb) v(clk)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+* Start from the initial conditions with the supplies already up, because the operating point of
+* the whole macro falls into gmin stepping and does not finish.
+tran 1n 800n 0 2n uic
+let half = v(vdd)[0] / 2
+
+* reads at edges 1 to 8 (100 to 450 ns), each bit must follow the word read
+let read_errors = 0
+let edge = 1
+while edge lt 9
+  let at = (50 + 50 * edge + 24) * 1e-9
+  let bit = 0
+  while bit lt 16
+    let level = -1
+    meas tran level find v(dout{$&bit}) at=$&at
+    let expected = (edge + bit) % 2
+    if (level lt -0.5) or ((level gt half) ne (expected eq 1))
+      let read_errors = read_errors + 1
+    end
+    let bit = bit + 1
+  end
+  let edge = edge + 1
+end
+echo "read_errors = $&read_errors"
 
 * power delivered by vdd, vpb and vnb
-let power = -(v(vdd)*i(vdd) + v(vpb)*i(vpb) + v(vnb)*i(vnb))
-* eight reads at edges 24 to 31, alternating words 0 and 1 so every dout toggles
-meas tran reads_j integ power from=1300n to=1700n
-* clock stopped after edge 32: dormant power
-meas tran idle_w avg power from=1900n to=2100n
-let read_pj = 1e12*(reads_j - idle_w*400e-9)/8
-let idle_uw = 1e6*idle_w
-echo "read_pj = $&read_pj"
-echo "idle_power_uw = $&idle_uw"
+let power = -(v(vdd) * i(vdd) + v(vpb) * i(vpb) + v(vnb) * i(vnb))
+let reads_j = -1
+let idle_w = -1
+meas tran reads_j integ power from=99.5n to=499.5n
+meas tran idle_w avg power from=600n to=800n
+
+if (read_errors eq 0) and (reads_j gt 0) and (idle_w gt 0)
+  let read_pj = 1e12 * (reads_j - idle_w * 400e-9) / 8
+  let idle_power_uw = 1e6 * idle_w
+  echo "read_pj = $&read_pj"
+  echo "idle_power_uw = $&idle_power_uw"
+else
+  echo "energy: a read failed or a measure failed, no figure"
+end
 .endc
 .end

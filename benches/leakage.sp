@@ -1,15 +1,49 @@
-leakage: dormant macro with data written and the clock stopped low
+leakage: dormant macro and calibration logic, clock stopped low
+* Gear, because trapezoidal integration adds a spurious current in every pw2dn tub diode.
+.options method=gear
 .option gmin=1e-15
-.param clock_edges=17
-.include $ROOT/benches/lamwell_inputs.inc
 .include $ROOT/build/cal/lamwell_cal_cells.sp
 .include $ROOT/spice/lamwell.sp
-asource [v_start v_we v_a0 v_a1 v_a2 v_a3 v_d0 v_d1 v_d2 v_d3 v_d4 v_d5 v_d6 v_d7 v_d8 v_d9 v_d10 v_d11 v_d12 v_d13 v_d14 v_d15] lamwell_vectors
-.model lamwell_vectors d_source(input_file="$ROOT/tests/cases/leakage.vec")
 
-* the calibration logic as the kit's standard-cell transistors on a supply of its own
+* well bias first, then vdd
+vpb vpb 0 pwl(0 0 20n {vpb})
+vnb vnb 0 pwl(0 0 20n {vnb})
+vdd vdd 0 pwl(0 0 30n 0 50n {vdd})
+
+* the calibration logic as kit-cell transistors on a supply of its own
 vddcal vddcal 0 pwl(0 0 30n 0 50n {vdd})
 xcal clk start rep_q code0 code1 code2 code3 cal_active ready cal_fail vddcal 0 lamwell_cal_cells
+cready ready 0 20f
+cfail cal_fail 0 20f
+
+* pins through the usual source impedances, start high through the ramp
+vclk clk_src 0 0
+rclk clk_src clk 200
+vstart start_src 0 pwl(0 0 30n 0 50n {vdd} 70n {vdd} 70.1n 0)
+rstart start_src start 500
+vlow pin_low 0 0
+rwe pin_low we 500
+ra0 pin_low a0 500
+ra1 pin_low a1 500
+ra2 pin_low a2 500
+ra3 pin_low a3 500
+rd0 pin_low d0 500
+rd1 pin_low d1 500
+rd2 pin_low d2 500
+rd3 pin_low d3 500
+rd4 pin_low d4 500
+rd5 pin_low d5 500
+rd6 pin_low d6 500
+rd7 pin_low d7 500
+rd8 pin_low d8 500
+rd9 pin_low d9 500
+rd10 pin_low d10 500
+rd11 pin_low d11 500
+rd12 pin_low d12 500
+rd13 pin_low d13 500
+rd14 pin_low d14 500
+rd15 pin_low d15 500
+
 xmacro clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 start code0 code1 code2 code3 cal_active rep_q dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 vpb vnb lamwell
 cdout0 dout0 0 20f
 cdout1 dout1 0 20f
@@ -27,26 +61,102 @@ cdout12 dout12 0 20f
 cdout13 dout13 0 20f
 cdout14 dout14 0 20f
 cdout15 dout15 0 20f
-cready ready 0 20f
-cfail cal_fail 0 20f
+
+* checkerboard data, bit c of word w is (w + c) mod 2
+* The cells start 0.2 V apart with vdd at 0 V and resolve to this data as vdd ramps.
+.ic v(xmacro.xrow0.xc0.q)=0 v(xmacro.xrow0.xc0.qb)=0.2 v(xmacro.xrow0.xc1.q)=0.2 v(xmacro.xrow0.xc1.qb)=0 v(xmacro.xrow0.xc2.q)=0 v(xmacro.xrow0.xc2.qb)=0.2 v(xmacro.xrow0.xc3.q)=0.2 v(xmacro.xrow0.xc3.qb)=0 v(xmacro.xrow0.xc4.q)=0 v(xmacro.xrow0.xc4.qb)=0.2 v(xmacro.xrow0.xc5.q)=0.2 v(xmacro.xrow0.xc5.qb)=0 v(xmacro.xrow0.xc6.q)=0 v(xmacro.xrow0.xc6.qb)=0.2 v(xmacro.xrow0.xc7.q)=0.2 v(xmacro.xrow0.xc7.qb)=0 v(xmacro.xrow0.xc8.q)=0 v(xmacro.xrow0.xc8.qb)=0.2 v(xmacro.xrow0.xc9.q)=0.2 v(xmacro.xrow0.xc9.qb)=0 v(xmacro.xrow0.xc10.q)=0 v(xmacro.xrow0.xc10.qb)=0.2 v(xmacro.xrow0.xc11.q)=0.2 v(xmacro.xrow0.xc11.qb)=0 v(xmacro.xrow0.xc12.q)=0 v(xmacro.xrow0.xc12.qb)=0.2 v(xmacro.xrow0.xc13.q)=0.2 v(xmacro.xrow0.xc13.qb)=0 v(xmacro.xrow0.xc14.q)=0 v(xmacro.xrow0.xc14.qb)=0.2 v(xmacro.xrow0.xc15.q)=0.2 v(xmacro.xrow0.xc15.qb)=0
+.ic v(xmacro.xrow1.xc0.q)=0.2 v(xmacro.xrow1.xc0.qb)=0 v(xmacro.xrow1.xc1.q)=0 v(xmacro.xrow1.xc1.qb)=0.2 v(xmacro.xrow1.xc2.q)=0.2 v(xmacro.xrow1.xc2.qb)=0 v(xmacro.xrow1.xc3.q)=0 v(xmacro.xrow1.xc3.qb)=0.2 v(xmacro.xrow1.xc4.q)=0.2 v(xmacro.xrow1.xc4.qb)=0 v(xmacro.xrow1.xc5.q)=0 v(xmacro.xrow1.xc5.qb)=0.2 v(xmacro.xrow1.xc6.q)=0.2 v(xmacro.xrow1.xc6.qb)=0 v(xmacro.xrow1.xc7.q)=0 v(xmacro.xrow1.xc7.qb)=0.2 v(xmacro.xrow1.xc8.q)=0.2 v(xmacro.xrow1.xc8.qb)=0 v(xmacro.xrow1.xc9.q)=0 v(xmacro.xrow1.xc9.qb)=0.2 v(xmacro.xrow1.xc10.q)=0.2 v(xmacro.xrow1.xc10.qb)=0 v(xmacro.xrow1.xc11.q)=0 v(xmacro.xrow1.xc11.qb)=0.2 v(xmacro.xrow1.xc12.q)=0.2 v(xmacro.xrow1.xc12.qb)=0 v(xmacro.xrow1.xc13.q)=0 v(xmacro.xrow1.xc13.qb)=0.2 v(xmacro.xrow1.xc14.q)=0.2 v(xmacro.xrow1.xc14.qb)=0 v(xmacro.xrow1.xc15.q)=0 v(xmacro.xrow1.xc15.qb)=0.2
+.ic v(xmacro.xrow2.xc0.q)=0 v(xmacro.xrow2.xc0.qb)=0.2 v(xmacro.xrow2.xc1.q)=0.2 v(xmacro.xrow2.xc1.qb)=0 v(xmacro.xrow2.xc2.q)=0 v(xmacro.xrow2.xc2.qb)=0.2 v(xmacro.xrow2.xc3.q)=0.2 v(xmacro.xrow2.xc3.qb)=0 v(xmacro.xrow2.xc4.q)=0 v(xmacro.xrow2.xc4.qb)=0.2 v(xmacro.xrow2.xc5.q)=0.2 v(xmacro.xrow2.xc5.qb)=0 v(xmacro.xrow2.xc6.q)=0 v(xmacro.xrow2.xc6.qb)=0.2 v(xmacro.xrow2.xc7.q)=0.2 v(xmacro.xrow2.xc7.qb)=0 v(xmacro.xrow2.xc8.q)=0 v(xmacro.xrow2.xc8.qb)=0.2 v(xmacro.xrow2.xc9.q)=0.2 v(xmacro.xrow2.xc9.qb)=0 v(xmacro.xrow2.xc10.q)=0 v(xmacro.xrow2.xc10.qb)=0.2 v(xmacro.xrow2.xc11.q)=0.2 v(xmacro.xrow2.xc11.qb)=0 v(xmacro.xrow2.xc12.q)=0 v(xmacro.xrow2.xc12.qb)=0.2 v(xmacro.xrow2.xc13.q)=0.2 v(xmacro.xrow2.xc13.qb)=0 v(xmacro.xrow2.xc14.q)=0 v(xmacro.xrow2.xc14.qb)=0.2 v(xmacro.xrow2.xc15.q)=0.2 v(xmacro.xrow2.xc15.qb)=0
+.ic v(xmacro.xrow3.xc0.q)=0.2 v(xmacro.xrow3.xc0.qb)=0 v(xmacro.xrow3.xc1.q)=0 v(xmacro.xrow3.xc1.qb)=0.2 v(xmacro.xrow3.xc2.q)=0.2 v(xmacro.xrow3.xc2.qb)=0 v(xmacro.xrow3.xc3.q)=0 v(xmacro.xrow3.xc3.qb)=0.2 v(xmacro.xrow3.xc4.q)=0.2 v(xmacro.xrow3.xc4.qb)=0 v(xmacro.xrow3.xc5.q)=0 v(xmacro.xrow3.xc5.qb)=0.2 v(xmacro.xrow3.xc6.q)=0.2 v(xmacro.xrow3.xc6.qb)=0 v(xmacro.xrow3.xc7.q)=0 v(xmacro.xrow3.xc7.qb)=0.2 v(xmacro.xrow3.xc8.q)=0.2 v(xmacro.xrow3.xc8.qb)=0 v(xmacro.xrow3.xc9.q)=0 v(xmacro.xrow3.xc9.qb)=0.2 v(xmacro.xrow3.xc10.q)=0.2 v(xmacro.xrow3.xc10.qb)=0 v(xmacro.xrow3.xc11.q)=0 v(xmacro.xrow3.xc11.qb)=0.2 v(xmacro.xrow3.xc12.q)=0.2 v(xmacro.xrow3.xc12.qb)=0 v(xmacro.xrow3.xc13.q)=0 v(xmacro.xrow3.xc13.qb)=0.2 v(xmacro.xrow3.xc14.q)=0.2 v(xmacro.xrow3.xc14.qb)=0 v(xmacro.xrow3.xc15.q)=0 v(xmacro.xrow3.xc15.qb)=0.2
+.ic v(xmacro.xrow4.xc0.q)=0 v(xmacro.xrow4.xc0.qb)=0.2 v(xmacro.xrow4.xc1.q)=0.2 v(xmacro.xrow4.xc1.qb)=0 v(xmacro.xrow4.xc2.q)=0 v(xmacro.xrow4.xc2.qb)=0.2 v(xmacro.xrow4.xc3.q)=0.2 v(xmacro.xrow4.xc3.qb)=0 v(xmacro.xrow4.xc4.q)=0 v(xmacro.xrow4.xc4.qb)=0.2 v(xmacro.xrow4.xc5.q)=0.2 v(xmacro.xrow4.xc5.qb)=0 v(xmacro.xrow4.xc6.q)=0 v(xmacro.xrow4.xc6.qb)=0.2 v(xmacro.xrow4.xc7.q)=0.2 v(xmacro.xrow4.xc7.qb)=0 v(xmacro.xrow4.xc8.q)=0 v(xmacro.xrow4.xc8.qb)=0.2 v(xmacro.xrow4.xc9.q)=0.2 v(xmacro.xrow4.xc9.qb)=0 v(xmacro.xrow4.xc10.q)=0 v(xmacro.xrow4.xc10.qb)=0.2 v(xmacro.xrow4.xc11.q)=0.2 v(xmacro.xrow4.xc11.qb)=0 v(xmacro.xrow4.xc12.q)=0 v(xmacro.xrow4.xc12.qb)=0.2 v(xmacro.xrow4.xc13.q)=0.2 v(xmacro.xrow4.xc13.qb)=0 v(xmacro.xrow4.xc14.q)=0 v(xmacro.xrow4.xc14.qb)=0.2 v(xmacro.xrow4.xc15.q)=0.2 v(xmacro.xrow4.xc15.qb)=0
+.ic v(xmacro.xrow5.xc0.q)=0.2 v(xmacro.xrow5.xc0.qb)=0 v(xmacro.xrow5.xc1.q)=0 v(xmacro.xrow5.xc1.qb)=0.2 v(xmacro.xrow5.xc2.q)=0.2 v(xmacro.xrow5.xc2.qb)=0 v(xmacro.xrow5.xc3.q)=0 v(xmacro.xrow5.xc3.qb)=0.2 v(xmacro.xrow5.xc4.q)=0.2 v(xmacro.xrow5.xc4.qb)=0 v(xmacro.xrow5.xc5.q)=0 v(xmacro.xrow5.xc5.qb)=0.2 v(xmacro.xrow5.xc6.q)=0.2 v(xmacro.xrow5.xc6.qb)=0 v(xmacro.xrow5.xc7.q)=0 v(xmacro.xrow5.xc7.qb)=0.2 v(xmacro.xrow5.xc8.q)=0.2 v(xmacro.xrow5.xc8.qb)=0 v(xmacro.xrow5.xc9.q)=0 v(xmacro.xrow5.xc9.qb)=0.2 v(xmacro.xrow5.xc10.q)=0.2 v(xmacro.xrow5.xc10.qb)=0 v(xmacro.xrow5.xc11.q)=0 v(xmacro.xrow5.xc11.qb)=0.2 v(xmacro.xrow5.xc12.q)=0.2 v(xmacro.xrow5.xc12.qb)=0 v(xmacro.xrow5.xc13.q)=0 v(xmacro.xrow5.xc13.qb)=0.2 v(xmacro.xrow5.xc14.q)=0.2 v(xmacro.xrow5.xc14.qb)=0 v(xmacro.xrow5.xc15.q)=0 v(xmacro.xrow5.xc15.qb)=0.2
+.ic v(xmacro.xrow6.xc0.q)=0 v(xmacro.xrow6.xc0.qb)=0.2 v(xmacro.xrow6.xc1.q)=0.2 v(xmacro.xrow6.xc1.qb)=0 v(xmacro.xrow6.xc2.q)=0 v(xmacro.xrow6.xc2.qb)=0.2 v(xmacro.xrow6.xc3.q)=0.2 v(xmacro.xrow6.xc3.qb)=0 v(xmacro.xrow6.xc4.q)=0 v(xmacro.xrow6.xc4.qb)=0.2 v(xmacro.xrow6.xc5.q)=0.2 v(xmacro.xrow6.xc5.qb)=0 v(xmacro.xrow6.xc6.q)=0 v(xmacro.xrow6.xc6.qb)=0.2 v(xmacro.xrow6.xc7.q)=0.2 v(xmacro.xrow6.xc7.qb)=0 v(xmacro.xrow6.xc8.q)=0 v(xmacro.xrow6.xc8.qb)=0.2 v(xmacro.xrow6.xc9.q)=0.2 v(xmacro.xrow6.xc9.qb)=0 v(xmacro.xrow6.xc10.q)=0 v(xmacro.xrow6.xc10.qb)=0.2 v(xmacro.xrow6.xc11.q)=0.2 v(xmacro.xrow6.xc11.qb)=0 v(xmacro.xrow6.xc12.q)=0 v(xmacro.xrow6.xc12.qb)=0.2 v(xmacro.xrow6.xc13.q)=0.2 v(xmacro.xrow6.xc13.qb)=0 v(xmacro.xrow6.xc14.q)=0 v(xmacro.xrow6.xc14.qb)=0.2 v(xmacro.xrow6.xc15.q)=0.2 v(xmacro.xrow6.xc15.qb)=0
+.ic v(xmacro.xrow7.xc0.q)=0.2 v(xmacro.xrow7.xc0.qb)=0 v(xmacro.xrow7.xc1.q)=0 v(xmacro.xrow7.xc1.qb)=0.2 v(xmacro.xrow7.xc2.q)=0.2 v(xmacro.xrow7.xc2.qb)=0 v(xmacro.xrow7.xc3.q)=0 v(xmacro.xrow7.xc3.qb)=0.2 v(xmacro.xrow7.xc4.q)=0.2 v(xmacro.xrow7.xc4.qb)=0 v(xmacro.xrow7.xc5.q)=0 v(xmacro.xrow7.xc5.qb)=0.2 v(xmacro.xrow7.xc6.q)=0.2 v(xmacro.xrow7.xc6.qb)=0 v(xmacro.xrow7.xc7.q)=0 v(xmacro.xrow7.xc7.qb)=0.2 v(xmacro.xrow7.xc8.q)=0.2 v(xmacro.xrow7.xc8.qb)=0 v(xmacro.xrow7.xc9.q)=0 v(xmacro.xrow7.xc9.qb)=0.2 v(xmacro.xrow7.xc10.q)=0.2 v(xmacro.xrow7.xc10.qb)=0 v(xmacro.xrow7.xc11.q)=0 v(xmacro.xrow7.xc11.qb)=0.2 v(xmacro.xrow7.xc12.q)=0.2 v(xmacro.xrow7.xc12.qb)=0 v(xmacro.xrow7.xc13.q)=0 v(xmacro.xrow7.xc13.qb)=0.2 v(xmacro.xrow7.xc14.q)=0.2 v(xmacro.xrow7.xc14.qb)=0 v(xmacro.xrow7.xc15.q)=0 v(xmacro.xrow7.xc15.qb)=0.2
+.ic v(xmacro.xrow8.xc0.q)=0 v(xmacro.xrow8.xc0.qb)=0.2 v(xmacro.xrow8.xc1.q)=0.2 v(xmacro.xrow8.xc1.qb)=0 v(xmacro.xrow8.xc2.q)=0 v(xmacro.xrow8.xc2.qb)=0.2 v(xmacro.xrow8.xc3.q)=0.2 v(xmacro.xrow8.xc3.qb)=0 v(xmacro.xrow8.xc4.q)=0 v(xmacro.xrow8.xc4.qb)=0.2 v(xmacro.xrow8.xc5.q)=0.2 v(xmacro.xrow8.xc5.qb)=0 v(xmacro.xrow8.xc6.q)=0 v(xmacro.xrow8.xc6.qb)=0.2 v(xmacro.xrow8.xc7.q)=0.2 v(xmacro.xrow8.xc7.qb)=0 v(xmacro.xrow8.xc8.q)=0 v(xmacro.xrow8.xc8.qb)=0.2 v(xmacro.xrow8.xc9.q)=0.2 v(xmacro.xrow8.xc9.qb)=0 v(xmacro.xrow8.xc10.q)=0 v(xmacro.xrow8.xc10.qb)=0.2 v(xmacro.xrow8.xc11.q)=0.2 v(xmacro.xrow8.xc11.qb)=0 v(xmacro.xrow8.xc12.q)=0 v(xmacro.xrow8.xc12.qb)=0.2 v(xmacro.xrow8.xc13.q)=0.2 v(xmacro.xrow8.xc13.qb)=0 v(xmacro.xrow8.xc14.q)=0 v(xmacro.xrow8.xc14.qb)=0.2 v(xmacro.xrow8.xc15.q)=0.2 v(xmacro.xrow8.xc15.qb)=0
+.ic v(xmacro.xrow9.xc0.q)=0.2 v(xmacro.xrow9.xc0.qb)=0 v(xmacro.xrow9.xc1.q)=0 v(xmacro.xrow9.xc1.qb)=0.2 v(xmacro.xrow9.xc2.q)=0.2 v(xmacro.xrow9.xc2.qb)=0 v(xmacro.xrow9.xc3.q)=0 v(xmacro.xrow9.xc3.qb)=0.2 v(xmacro.xrow9.xc4.q)=0.2 v(xmacro.xrow9.xc4.qb)=0 v(xmacro.xrow9.xc5.q)=0 v(xmacro.xrow9.xc5.qb)=0.2 v(xmacro.xrow9.xc6.q)=0.2 v(xmacro.xrow9.xc6.qb)=0 v(xmacro.xrow9.xc7.q)=0 v(xmacro.xrow9.xc7.qb)=0.2 v(xmacro.xrow9.xc8.q)=0.2 v(xmacro.xrow9.xc8.qb)=0 v(xmacro.xrow9.xc9.q)=0 v(xmacro.xrow9.xc9.qb)=0.2 v(xmacro.xrow9.xc10.q)=0.2 v(xmacro.xrow9.xc10.qb)=0 v(xmacro.xrow9.xc11.q)=0 v(xmacro.xrow9.xc11.qb)=0.2 v(xmacro.xrow9.xc12.q)=0.2 v(xmacro.xrow9.xc12.qb)=0 v(xmacro.xrow9.xc13.q)=0 v(xmacro.xrow9.xc13.qb)=0.2 v(xmacro.xrow9.xc14.q)=0.2 v(xmacro.xrow9.xc14.qb)=0 v(xmacro.xrow9.xc15.q)=0 v(xmacro.xrow9.xc15.qb)=0.2
+.ic v(xmacro.xrow10.xc0.q)=0 v(xmacro.xrow10.xc0.qb)=0.2 v(xmacro.xrow10.xc1.q)=0.2 v(xmacro.xrow10.xc1.qb)=0 v(xmacro.xrow10.xc2.q)=0 v(xmacro.xrow10.xc2.qb)=0.2 v(xmacro.xrow10.xc3.q)=0.2 v(xmacro.xrow10.xc3.qb)=0 v(xmacro.xrow10.xc4.q)=0 v(xmacro.xrow10.xc4.qb)=0.2 v(xmacro.xrow10.xc5.q)=0.2 v(xmacro.xrow10.xc5.qb)=0 v(xmacro.xrow10.xc6.q)=0 v(xmacro.xrow10.xc6.qb)=0.2 v(xmacro.xrow10.xc7.q)=0.2 v(xmacro.xrow10.xc7.qb)=0 v(xmacro.xrow10.xc8.q)=0 v(xmacro.xrow10.xc8.qb)=0.2 v(xmacro.xrow10.xc9.q)=0.2 v(xmacro.xrow10.xc9.qb)=0 v(xmacro.xrow10.xc10.q)=0 v(xmacro.xrow10.xc10.qb)=0.2 v(xmacro.xrow10.xc11.q)=0.2 v(xmacro.xrow10.xc11.qb)=0 v(xmacro.xrow10.xc12.q)=0 v(xmacro.xrow10.xc12.qb)=0.2 v(xmacro.xrow10.xc13.q)=0.2 v(xmacro.xrow10.xc13.qb)=0 v(xmacro.xrow10.xc14.q)=0 v(xmacro.xrow10.xc14.qb)=0.2 v(xmacro.xrow10.xc15.q)=0.2 v(xmacro.xrow10.xc15.qb)=0
+.ic v(xmacro.xrow11.xc0.q)=0.2 v(xmacro.xrow11.xc0.qb)=0 v(xmacro.xrow11.xc1.q)=0 v(xmacro.xrow11.xc1.qb)=0.2 v(xmacro.xrow11.xc2.q)=0.2 v(xmacro.xrow11.xc2.qb)=0 v(xmacro.xrow11.xc3.q)=0 v(xmacro.xrow11.xc3.qb)=0.2 v(xmacro.xrow11.xc4.q)=0.2 v(xmacro.xrow11.xc4.qb)=0 v(xmacro.xrow11.xc5.q)=0 v(xmacro.xrow11.xc5.qb)=0.2 v(xmacro.xrow11.xc6.q)=0.2 v(xmacro.xrow11.xc6.qb)=0 v(xmacro.xrow11.xc7.q)=0 v(xmacro.xrow11.xc7.qb)=0.2 v(xmacro.xrow11.xc8.q)=0.2 v(xmacro.xrow11.xc8.qb)=0 v(xmacro.xrow11.xc9.q)=0 v(xmacro.xrow11.xc9.qb)=0.2 v(xmacro.xrow11.xc10.q)=0.2 v(xmacro.xrow11.xc10.qb)=0 v(xmacro.xrow11.xc11.q)=0 v(xmacro.xrow11.xc11.qb)=0.2 v(xmacro.xrow11.xc12.q)=0.2 v(xmacro.xrow11.xc12.qb)=0 v(xmacro.xrow11.xc13.q)=0 v(xmacro.xrow11.xc13.qb)=0.2 v(xmacro.xrow11.xc14.q)=0.2 v(xmacro.xrow11.xc14.qb)=0 v(xmacro.xrow11.xc15.q)=0 v(xmacro.xrow11.xc15.qb)=0.2
+.ic v(xmacro.xrow12.xc0.q)=0 v(xmacro.xrow12.xc0.qb)=0.2 v(xmacro.xrow12.xc1.q)=0.2 v(xmacro.xrow12.xc1.qb)=0 v(xmacro.xrow12.xc2.q)=0 v(xmacro.xrow12.xc2.qb)=0.2 v(xmacro.xrow12.xc3.q)=0.2 v(xmacro.xrow12.xc3.qb)=0 v(xmacro.xrow12.xc4.q)=0 v(xmacro.xrow12.xc4.qb)=0.2 v(xmacro.xrow12.xc5.q)=0.2 v(xmacro.xrow12.xc5.qb)=0 v(xmacro.xrow12.xc6.q)=0 v(xmacro.xrow12.xc6.qb)=0.2 v(xmacro.xrow12.xc7.q)=0.2 v(xmacro.xrow12.xc7.qb)=0 v(xmacro.xrow12.xc8.q)=0 v(xmacro.xrow12.xc8.qb)=0.2 v(xmacro.xrow12.xc9.q)=0.2 v(xmacro.xrow12.xc9.qb)=0 v(xmacro.xrow12.xc10.q)=0 v(xmacro.xrow12.xc10.qb)=0.2 v(xmacro.xrow12.xc11.q)=0.2 v(xmacro.xrow12.xc11.qb)=0 v(xmacro.xrow12.xc12.q)=0 v(xmacro.xrow12.xc12.qb)=0.2 v(xmacro.xrow12.xc13.q)=0.2 v(xmacro.xrow12.xc13.qb)=0 v(xmacro.xrow12.xc14.q)=0 v(xmacro.xrow12.xc14.qb)=0.2 v(xmacro.xrow12.xc15.q)=0.2 v(xmacro.xrow12.xc15.qb)=0
+.ic v(xmacro.xrow13.xc0.q)=0.2 v(xmacro.xrow13.xc0.qb)=0 v(xmacro.xrow13.xc1.q)=0 v(xmacro.xrow13.xc1.qb)=0.2 v(xmacro.xrow13.xc2.q)=0.2 v(xmacro.xrow13.xc2.qb)=0 v(xmacro.xrow13.xc3.q)=0 v(xmacro.xrow13.xc3.qb)=0.2 v(xmacro.xrow13.xc4.q)=0.2 v(xmacro.xrow13.xc4.qb)=0 v(xmacro.xrow13.xc5.q)=0 v(xmacro.xrow13.xc5.qb)=0.2 v(xmacro.xrow13.xc6.q)=0.2 v(xmacro.xrow13.xc6.qb)=0 v(xmacro.xrow13.xc7.q)=0 v(xmacro.xrow13.xc7.qb)=0.2 v(xmacro.xrow13.xc8.q)=0.2 v(xmacro.xrow13.xc8.qb)=0 v(xmacro.xrow13.xc9.q)=0 v(xmacro.xrow13.xc9.qb)=0.2 v(xmacro.xrow13.xc10.q)=0.2 v(xmacro.xrow13.xc10.qb)=0 v(xmacro.xrow13.xc11.q)=0 v(xmacro.xrow13.xc11.qb)=0.2 v(xmacro.xrow13.xc12.q)=0.2 v(xmacro.xrow13.xc12.qb)=0 v(xmacro.xrow13.xc13.q)=0 v(xmacro.xrow13.xc13.qb)=0.2 v(xmacro.xrow13.xc14.q)=0.2 v(xmacro.xrow13.xc14.qb)=0 v(xmacro.xrow13.xc15.q)=0 v(xmacro.xrow13.xc15.qb)=0.2
+.ic v(xmacro.xrow14.xc0.q)=0 v(xmacro.xrow14.xc0.qb)=0.2 v(xmacro.xrow14.xc1.q)=0.2 v(xmacro.xrow14.xc1.qb)=0 v(xmacro.xrow14.xc2.q)=0 v(xmacro.xrow14.xc2.qb)=0.2 v(xmacro.xrow14.xc3.q)=0.2 v(xmacro.xrow14.xc3.qb)=0 v(xmacro.xrow14.xc4.q)=0 v(xmacro.xrow14.xc4.qb)=0.2 v(xmacro.xrow14.xc5.q)=0.2 v(xmacro.xrow14.xc5.qb)=0 v(xmacro.xrow14.xc6.q)=0 v(xmacro.xrow14.xc6.qb)=0.2 v(xmacro.xrow14.xc7.q)=0.2 v(xmacro.xrow14.xc7.qb)=0 v(xmacro.xrow14.xc8.q)=0 v(xmacro.xrow14.xc8.qb)=0.2 v(xmacro.xrow14.xc9.q)=0.2 v(xmacro.xrow14.xc9.qb)=0 v(xmacro.xrow14.xc10.q)=0 v(xmacro.xrow14.xc10.qb)=0.2 v(xmacro.xrow14.xc11.q)=0.2 v(xmacro.xrow14.xc11.qb)=0 v(xmacro.xrow14.xc12.q)=0 v(xmacro.xrow14.xc12.qb)=0.2 v(xmacro.xrow14.xc13.q)=0.2 v(xmacro.xrow14.xc13.qb)=0 v(xmacro.xrow14.xc14.q)=0 v(xmacro.xrow14.xc14.qb)=0.2 v(xmacro.xrow14.xc15.q)=0.2 v(xmacro.xrow14.xc15.qb)=0
+.ic v(xmacro.xrow15.xc0.q)=0.2 v(xmacro.xrow15.xc0.qb)=0 v(xmacro.xrow15.xc1.q)=0 v(xmacro.xrow15.xc1.qb)=0.2 v(xmacro.xrow15.xc2.q)=0.2 v(xmacro.xrow15.xc2.qb)=0 v(xmacro.xrow15.xc3.q)=0 v(xmacro.xrow15.xc3.qb)=0.2 v(xmacro.xrow15.xc4.q)=0.2 v(xmacro.xrow15.xc4.qb)=0 v(xmacro.xrow15.xc5.q)=0 v(xmacro.xrow15.xc5.qb)=0.2 v(xmacro.xrow15.xc6.q)=0.2 v(xmacro.xrow15.xc6.qb)=0 v(xmacro.xrow15.xc7.q)=0 v(xmacro.xrow15.xc7.qb)=0.2 v(xmacro.xrow15.xc8.q)=0.2 v(xmacro.xrow15.xc8.qb)=0 v(xmacro.xrow15.xc9.q)=0 v(xmacro.xrow15.xc9.qb)=0.2 v(xmacro.xrow15.xc10.q)=0.2 v(xmacro.xrow15.xc10.qb)=0 v(xmacro.xrow15.xc11.q)=0 v(xmacro.xrow15.xc11.qb)=0.2 v(xmacro.xrow15.xc12.q)=0.2 v(xmacro.xrow15.xc12.qb)=0 v(xmacro.xrow15.xc13.q)=0 v(xmacro.xrow15.xc13.qb)=0.2 v(xmacro.xrow15.xc14.q)=0.2 v(xmacro.xrow15.xc14.qb)=0 v(xmacro.xrow15.xc15.q)=0 v(xmacro.xrow15.xc15.qb)=0.2
 
 .control
 save v(vdd) i(vdd) i(vddcal) i(vpb) i(vnb)
-* 16 writes with start held high, start released at 901 ns, clock stopped after edge 16
-tran 2n 2.5u
-meas tran macro_a avg i(vdd) from=1.5u to=2.5u
-meas tran logic_a avg i(vddcal) from=1.5u to=2.5u
-meas tran vpb_a avg i(vpb) from=1.5u to=2.5u
-meas tran vnb_a avg i(vnb) from=1.5u to=2.5u
-let dormant_ua = 1e6*(abs(macro_a) + abs(logic_a) + abs(vpb_a) + abs(vnb_a))
-let vdd_ua = 1e6*abs(macro_a)
-let logic_ua = 1e6*abs(logic_a)
-let vpb_ua = 1e6*abs(vpb_a)
-let vnb_ua = 1e6*abs(vnb_a)
-echo "dormant_ua = $&dormant_ua"
-echo "vdd_ua = $&vdd_ua"
-echo "logic_ua = $&logic_ua"
-echo "vpb_ua = $&vpb_ua"
-echo "vnb_ua = $&vnb_ua"
+save @d.xmacro.xtubp0.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
+save @d.xmacro.xtubs0.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+let row = 0
+while row lt 16
+  let column = 0
+  while column lt 16
+    save v(xmacro.xrow{$&row}.xc{$&column}.q) v(xmacro.xrow{$&row}.xc{$&column}.qb)
+    let column = column + 1
+  end
+  let row = row + 1
+end
+* Start from every node at 0 V, as at a real power-up, because an operating point with all supplies
+* at 0 V leaves the floating wells at a few hundred mV and the transient crawls in femtosecond steps.
+tran 1n 600n 0 10n uic
+
+* preset to failing values, since a failed meas keeps its old one
+let macro_a = 1
+let logic_a = 1
+let vpb_a = 1
+let vnb_a = 1
+let macro_early = 1
+let measured = 0
+meas tran macro_a avg i(vdd) from=400n to=600n
+meas tran logic_a avg i(vddcal) from=400n to=600n
+meas tran vpb_a avg i(vpb) from=400n to=600n
+meas tran vnb_a avg i(vnb) from=400n to=600n
+meas tran macro_early avg i(vdd) from=300n to=400n
+if (macro_a lt 1) and (logic_a lt 1) and (vpb_a lt 1) and (vnb_a lt 1) and (macro_early lt 1)
+  let measured = 1
+end
+
+* every cell must hold a full-swing state through the window
+* The p-wells float up while vdd is still 0 V and wipe out the initial offsets, so the cells may
+* settle to other data than the checkerboard. Cell leakage is the same for either state.
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let unheld = 0
+let checkerboard = 0
+let row = 0
+while row lt 16
+  let column = 0
+  while column lt 16
+    let split_min = 0
+    let split_max = 0
+    let split = v(xmacro.xrow{$&row}.xc{$&column}.q) - v(xmacro.xrow{$&row}.xc{$&column}.qb)
+    meas tran split_min min split from=300n to=600n
+    meas tran split_max max split from=300n to=600n
+    if (split_min lt half) and (split_max gt -half)
+      let unheld = unheld + 1
+    end
+    if (split_min gt half) eq ((row + column) % 2 eq 1)
+      let checkerboard = checkerboard + 1
+    end
+    let column = column + 1
+  end
+  let row = row + 1
+end
+echo "cells_unheld = $&unheld"
+echo "cells with the checkerboard bit: $&checkerboard of 256"
+
+if (measured eq 1) and (unheld eq 0)
+  let vdd_ua = 1e6 * abs(macro_a)
+  let logic_ua = 1e6 * abs(logic_a)
+  let vpb_ua = 1e6 * abs(vpb_a)
+  let vnb_ua = 1e6 * abs(vnb_a)
+  let dormant_ua = vdd_ua + vpb_ua + vnb_ua + logic_ua
+  let settle_pct = 100 * (macro_early - macro_a) / macro_a
+  echo "dormant_ua = $&dormant_ua"
+  echo "vdd_ua = $&vdd_ua"
+  echo "vpb_ua = $&vpb_ua"
+  echo "vnb_ua = $&vnb_ua"
+  echo "logic_ua = $&logic_ua"
+  echo "vdd drift from the earlier window, percent: $&settle_pct"
+else
+  echo "leakage: a measure failed or a cell is not at full swing, no figure"
+end
 .endc
 .end

@@ -1,13 +1,52 @@
 stress: supply ramp in datasheet order, then writes and reads on rows 0 and 1, all 16 row drivers
-.param clock_edges=6
-.include $ROOT/benches/lamwell_inputs.inc
-.include $ROOT/benches/lamwell_cal_cosim.inc
+* Gear, because with the trapezoidal rule the floating nodes between off devices reached 12 V.
+.options method=gear
+.include $ROOT/build/cal/lamwell_cal_cells.sp
 .include $ROOT/spice/lamwell_periphery.sp
 .include $ROOT/spice/lamwell_row.sp
-asource [v_start v_we v_a0 v_a1 v_a2 v_a3 v_d0 v_d1 v_d2 v_d3 v_d4 v_d5 v_d6 v_d7 v_d8 v_d9 v_d10 v_d11 v_d12 v_d13 v_d14 v_d15] lamwell_vectors
-.model lamwell_vectors d_source(input_file="$ROOT/tests/cases/stress.vec")
 
-xcal clk start rep_q code0 code1 code2 code3 cal_active ready cal_fail vdd 0 lamwell_cal_cosim
+* well bias first, then vdd
+vpb vpb 0 pwl(0 0 20n {vpb})
+vnb vnb 0 pwl(0 0 20n {vnb})
+vdd vdd 0 pwl(0 0 30n 0 50n {vdd})
+
+* clock, first rising edge at 100 ns, six edges, then stopped low
+vclk clk_src 0 pulse(0 {vdd} 100n 100p 100p 24.9n 50n 6)
+rclk clk_src clk 200
+
+* pins change 1 ns after an edge and are latched at the next one, 100 ps edges through 500 ohm
+* writes of 0xaaaa to word 0 and 0x5555 to word 1, then reads of both, start high until 301 ns
+vstart start_src 0 pwl(0 {vdd} 301n {vdd} 301.1n 0)
+rstart start_src start 500
+vwe we_src 0 pwl(0 0 101n 0 101.1n {vdd} 201n {vdd} 201.1n 0)
+rwe we_src we 500
+va0 a0_src 0 pwl(0 0 151n 0 151.1n {vdd} 201n {vdd} 201.1n 0 251n 0 251.1n {vdd} 301n {vdd} 301.1n 0)
+ra0 a0_src a0 500
+vlow pin_low 0 0
+ra1 pin_low a1 500
+ra2 pin_low a2 500
+ra3 pin_low a3 500
+vword0 word0_bit 0 pwl(0 0 101n 0 101.1n {vdd} 151n {vdd} 151.1n 0)
+rd1 word0_bit d1 500
+rd3 word0_bit d3 500
+rd5 word0_bit d5 500
+rd7 word0_bit d7 500
+rd9 word0_bit d9 500
+rd11 word0_bit d11 500
+rd13 word0_bit d13 500
+rd15 word0_bit d15 500
+vword1 word1_bit 0 pwl(0 0 151n 0 151.1n {vdd} 201n {vdd} 201.1n 0)
+rd0 word1_bit d0 500
+rd2 word1_bit d2 500
+rd4 word1_bit d4 500
+rd6 word1_bit d6 500
+rd8 word1_bit d8 500
+rd10 word1_bit d10 500
+rd12 word1_bit d12 500
+rd14 word1_bit d14 500
+
+* calibration logic as kit-cell transistors, held in reset by start
+xcal clk start rep_q code0 code1 code2 code3 cal_active ready cal_fail vdd 0 lamwell_cal_cells
 xper clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 start code0 code1 code2 code3 cal_active rep_q dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb vdd 0 vpb vnb lamwell_periphery
 
 * rows 0 to 2 with their cells
@@ -186,8 +225,10 @@ cready ready 0 20f
 cfail cal_fail 0 20f
 
 .control
-* writes at edges 1 and 2, reads at edges 3 and 4, start held high through them
-tran 1n 360n 0 5n
+* Start from every node at 0 V, as at a real power-up. With all supplies at 0 V the wells float, and an
+* operating point leaves them at a few hundred mV with currents flowing, which the transient then
+* relaxes in femtosecond steps.
+tran 1n 360n 0 5n uic
 set filetype=ascii
 write stress.raw
 .endc
