@@ -89,6 +89,85 @@ A state of "open" means the covering run is not built yet, and the item is on si
      - Stress on a slice, the function bench kept under 15 minutes, longer sweeps as make targets.
      - one full CI run on a clean clone, times in the README
 
+Review of the first cut
+-----------------------
+
+The first cut of the whole macro was read against the specification and the plan, from its netlists,
+benches and waveforms. Each case was checked by a run of the block or bench named before it was
+recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering run and state
+   * - R12
+     - The clock buffer drove about 95 fF of latch clock gates, so at ss_cold the internal clock
+       reached mid-supply 1.55 ns after the clk pin and an address bit that rose 1 ns after the edge
+       was still captured. A write went to the wrong word and a read became a write.
+     - high
+     - LATCH_FIX
+     - project row latch_hold (control bench, every corner); the README gives setup and hold
+   * - R13
+     - The delay line's strong stage drove only two gates, and sae hung on a 4 um inverter. The read
+       ended on the unbuffered signal, so at low codes the columns saw a runt sae pulse.
+     - high
+     - The delay line's output stage drives sae itself, the done latch is set by sae, and a delay in
+       the done path holds sae high for the time the column's set-reset latch needs.
+     - project rows sae_width (control bench) and sae_width_macro (function bench), every corner
+   * - R14
+     - With the clock stopped, about 225 to 320 um of short pfet_01v8 in the periphery are off with
+       VDD across them, and the leakage bench read 1.13 uA on VDD alone at ff_hot.
+     - high
+     - Not fixed in this cut. Standby leakage is to be designed device by device in the periphery.
+     - leakage row at ff_hot, open
+   * - R15
+     - The access bench reused one bit's crossing time when the next bit's measure failed, so a single
+       dead bit could pass.
+     - medium-high
+     - Every measure of the macro benches is preset to a failing value and checked before use, the
+       settled level of dout is checked too, and no figure is printed from a failed measure.
+     - tests of the function and access measures on a stand-in macro, with patched copies that hold
+       one dout at ground
+   * - R16
+     - replica_held compared two samples taken after sae had fallen, so with the replica latch
+       removed both read the precharge level and the row passed.
+     - medium
+     - The check takes rep_q at the fall of each trial's sae and at the sampling edge that follows,
+       and requires a fail before the last trial, a pass at it, and one trial for each code below the
+       kept one.
+     - project row replica_held (function bench, every corner) and the stand-in tests; the planted
+       fault without the latch is open
+   * - R17
+     - sae fired 4.2 ns after wlen at tt, after the bitline had fully discharged, so code 0 already
+       passed and calibration kept code 1.
+     - high
+     - DELAY_FIX
+     - project rows kept_code_min and kept_code_max at tt, sae_split (function bench, every corner),
+       sense_timing bench
+   * - R18
+     - clk to dout was 13.1 ns at tt against 8.5 ns planned for ss_cold.
+     - high
+     - Not fixed in this cut beyond the shorter sae path.
+     - access row at ss_cold, open; the function bench prints the access path at each corner
+   * - R19
+     - At ss_cold the replica n-well detector never tripped within the clock's high phase, so wlen
+       rose only as clk fell and no read returned data.
+     - high
+     - DETECTOR_FIX
+     - project row act_to_wlen (control bench, every corner)
+   * - R20
+     - rep_q stayed at the pass level through trials whose sae came only in the precharge phase, so
+       calibration kept code 1 with no working read path.
+     - high
+     - The replica latch is forced to fail at the start of each trial (act high while wlen is low),
+       and it is set or reset only while both sae and pre_n are high.
+     - test that runs the calibrated read slice with wlen held low and requires cal_fail high
+
 Second review
 -------------
 
