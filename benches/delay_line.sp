@@ -101,24 +101,22 @@ while k < 16
   let k = k + 1
 end
 
-* steps over their mean, rising then falling edge
+* steps over their mean, rising edge
 let steps = rise[1,15] - rise[0,14]
 let step_ns = 1e9 * mean(steps)
 let step_min_ratio = vecmin(steps) / mean(steps)
 let step_max_ratio = vecmax(steps) / mean(steps)
 let delay_code0_ns = 1e9 * rise[0]
 let delay_code15_ns = 1e9 * rise[15]
-let steps = fall[1,15] - fall[0,14]
-let step_ns_fall = 1e9 * mean(steps)
-let step_min_ratio_fall = vecmin(steps) / mean(steps)
-let step_max_ratio_fall = vecmax(steps) / mean(steps)
-let delay_code0_ns_fall = 1e9 * fall[0]
-let delay_code15_ns_fall = 1e9 * fall[15]
+
+* sae falls with in whatever the code, so the falling edge has no steps, only its slowest delay
+let fall_max_ns = 1e9 * vecmax(fall)
+let fall_min_ns = 1e9 * vecmin(fall)
 
 * a failed measure prints no figure, so the rows fail
 if failures = 0
   print step_min_ratio step_max_ratio delay_code0_ns delay_code15_ns step_ns
-  print step_min_ratio_fall step_max_ratio_fall delay_code0_ns_fall delay_code15_ns_fall step_ns_fall
+  print fall_min_ns fall_max_ns
 else
   echo delay line measures failed: $&failures
 end

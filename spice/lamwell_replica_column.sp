@@ -10,8 +10,8 @@ xeq rbl pre_n rblb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * replica bitline carries about three data bitlines' worth of gate capacitance (about 100 fF each
 * side) and a trial passes only where the delay line's codes can reach. Both sides are loaded alike
 * so the amplifier keeps its built-in offset.
-xload0 vss rbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload1 vss rblb vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload0 vss rbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload1 vss rblb vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * isolation
 xiso0 s sae rbl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
