@@ -1,17 +1,16 @@
 .subckt lamwell_replica_column rbl rblb pre_n sae start act wlen rep_q vdd vss
 
-* precharge and equaliser as in the data column
-xpre0 rbl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpre1 rblb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* precharge and equaliser, twice the data column's for the loaded replica bitline
+xpre0 rbl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpre1 rblb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xeq rbl pre_n rblb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * replica bitline load
-* The data bitline reaches 100 mV well before the slowest logic of the sae path can react, so the
-* replica bitline carries about three data bitlines' worth of gate capacitance (about 100 fF each
-* side) and a trial passes only where the delay line's codes can reach. Both sides are loaded alike
-* so the amplifier keeps its built-in offset.
-xload0 vss rbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload1 vss rblb vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The data bitline reaches 100 mV well before the pfet_01v8 logic of the sae path can react, so the
+* replica bitline carries about 0.5 pF of gate capacitance on each side, which moves the first
+* passing trial later. Both sides are loaded alike so the amplifier keeps its built-in offset.
+xload0 vss rbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload1 vss rblb vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * isolation
 xiso0 s sae rbl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
