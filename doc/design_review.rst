@@ -110,7 +110,9 @@ recorded.
        reached mid-supply 1.55 ns after the clk pin and an address bit that rose 1 ns after the edge
        was still captured. A write went to the wrong word and a read became a write.
      - high
-     - LATCH_FIX
+     - The latches close on the clk pin itself on their pfet side and on a 3/6 um inverter straight off
+       the pin on their nfet side, with no per-latch clock inverter. cal_active has a latch of its own.
+       Hold is at most 0.0 ns against the clk pin at every corner (control bench).
      - project row latch_hold (control bench, every corner); the README gives setup and hold
    * - R13
      - The delay line's strong stage drove only two gates, and sae hung on a 4 um inverter. The read
@@ -146,7 +148,11 @@ recorded.
      - sae fired 4.2 ns after wlen at tt, after the bitline had fully discharged, so code 0 already
        passed and calibration kept code 1.
      - high
-     - DELAY_FIX
+     - The delay line starts with act instead of wlen, so its fixed part runs while the wells swing,
+       and the edge enters a chain of 16 starved pairs at the selected pair. The replica bitline
+       carries about 0.5 pF on each side. Code 0 now fails calibration, but the kept code at tt is 3,
+       below the range, and sae fires with the data bitline nearly discharged, because the pfet_01v8
+       logic of the sae path is several times slower at 1.0 V than an lvt bitline.
      - project rows kept_code_min and kept_code_max at tt, sae_split (function bench, every corner),
        sense_timing bench
    * - R18
@@ -158,7 +164,9 @@ recorded.
      - At ss_cold the replica n-well detector never tripped within the clock's high phase, so wlen
        rose only as clk fell and no read returned data.
      - high
-     - DETECTOR_FIX
+     - The detector's output only drives an nfet, the pull-up of its output takes its gate from actn,
+       and the l = 0.3 pfet stage of the wlen chain is gone. wlen now rises within the high phase at
+       ss_cold (act to wlen about 5.8 ns there, over the 4.2 ns budget).
      - project row act_to_wlen (control bench, every corner)
    * - R20
      - rep_q stayed at the pass level through trials whose sae came only in the precharge phase, so
@@ -172,7 +180,8 @@ Second review
 -------------
 
 Two further cases came from reading the plan against the specification. S1 has since been simulated
-and holds; S2 has no bench yet.
+and holds; S2 has no bench yet, although the delay line is now starved by lvt nfets like the cell
+read path.
 
 .. list-table::
    :header-rows: 1
@@ -226,10 +235,20 @@ These changes were made during the first cut. None of them has had an independen
    * - The replica cell has two stacked 0.42/0.15 access devices in place of one lengthened device.
      - The lengthened device was stronger than a 3 sigma weak cell at ss_cold and fs_cold.
      - sense_mismatch row
-   * - The delay line is a tapped chain of unstarved inverter pairs with a tristate select.
-     - Starved pairs were about 10 ns a step at ss_cold. The specification asks for a current-starved
-       line, so this is open.
-     - delay_line bench, project rows delay_step_*
+   * - The delay line is a chain of 16 pairs, each starved on its nfet side by an lvt nfet with its
+       gate at vdd, and the code selects the pair where the edge enters. It starts with act on a read,
+       not with wlen, and sae falls as soon as the read start falls.
+     - Any line started at wlen fired sae at code 0 after the bitline had fully discharged, since its
+       pfet_01v8 logic is several times slower than an lvt bitline at 1.0 V. Entering at the selected
+       pair keeps the fixed part to one pair and the driver.
+     - delay_line bench (delay_step_min, delay_step_max), function and sense benches
+   * - The replica bitline carries about 0.5 pF of nfet gate on each side and its precharge is 4 um.
+     - It moves the first passing trial later than the start of the word line.
+     - function and sense benches
+   * - The input latches close on the clk pin and a short inverter off it, and the read ends on sae
+       through a hold stage with a long nfet.
+     - R12 and R13.
+     - control bench (latch_hold, sae_width, act_to_wlen)
    * - The control, decoder, columns and delay line form one subcircuit, lamwell_periphery, so the
        slices and the macro share it.
      - The sense, disturb and stress slices need the same periphery as the macro.

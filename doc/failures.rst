@@ -42,9 +42,7 @@ Starved binary delay line too slow at ss_cold
    The first delay line starved 2^k inverter pairs for bit k through long series devices with bypass
    switches. At ss_cold code 0 took 10.5 ns and one starved pair about 10 ns, because the series
    pfet stack leaves the pull-up near threshold at 0.95 V and 0 C (pfet_01v8 gives about 6.6 uA/um
-   there against 22 uA/um at tt). The line is now a tapped chain of 15 unstarved pairs with a
-   two-level tristate select, which is not the current-starved line of the specification and is
-   listed as open.
+   there against 22 uA/um at tt). The pairs are now starved on their nfet side only.
 
 Alternating edge polarity through inverting muxes
    Groups of the delay line saw opposite edges, and a pair's rise and fall delays differ, so code
@@ -108,18 +106,58 @@ Tie cells and isolation cells in synthesis
    a res_generic_po. lpflow and probe cells are excluded in dfflibmap and abc, and constants are tied to
    the rails.
 
-Tub diode current in trapezoidal transients
+Tub diode current in transients
    The first leakage run read 214.7 uA at ff_hot, 213.5 uA of it into vnb, while a row alone leaked
-   about 1 nA. The excess came from the kit's pw2dn tub diodes. A lone pw2dn at 2.1 V reverse bias,
-   run as a transient with the default trapezoidal integration, showed an anode current of exactly
-   2^-16 A (15.26 uA) at tt and -38 nA at ff_hot, while its cathode carried 3 pA and the operating
-   point gave zero. The diode's model card scales its charge through area = 1e12, so the step-to-step
-   charge difference is lost to rounding. With method=gear the same diode shows no anode current. The
-   leakage and energy benches of this cut still integrate with the trapezoidal rule, so their figures
-   carry this error and are listed as open.
+   about 1 nA. The excess comes from the kit's pw2dn tub diodes. A lone pw2dn at 2.1 V reverse bias,
+   run as a transient with the trapezoidal rule, showed an anode current of exactly 2^-16 A at tt.
+   Gear integration does not remove it in the macro: the leakage bench on gear reads 89.5 uA into vnb
+   at ff_hot, several uA per tub. The diode draws about 0.52 uA through its series resistance at 2.1 V
+   in an operating point whatever its area, corner or tolerances, and 0.33 nA with that resistance set
+   to zero in a copied card. The leakage row stays open until the tub junction is modelled soundly.
 
 Reads fail at ss_cold
    In the in-session sign-off run the access bench at ss_cold saw no dout transition and the disturb
    bench at ss_cold read 16 wrong bits, while tt, ff_hot, fs_cold and sf_hot read back without error.
    The pfet_01v8 pull-ups of the control, column latch and output paths are close to threshold at
    0.95 V and 0 C. This is open.
+
+Floating wells stalled the power-up transients
+   With every supply at 0 V the row wells float, and the operating point left them at arbitrary
+   levels (+0.56 V on one p-well) with currents flowing, so the stress transient crawled in steps
+   of about 1e-17 s. The stress and leakage benches now start from uic, every node at 0 V as at a
+   real power-up, and the 60 ns ramp takes about 10 s. The trapezoidal rule then put floating stack
+   nodes at up to 12 V, so those benches integrate with gear.
+
+Energy bench stalls at its start
+   The whole-macro operating point never left gmin stepping, and with uic and the supplies already
+   up the transient reached only 1.03 ns in 38 minutes. The energy bench gives no figure and is
+   capped at 10 minutes. It needs a real supply ramp with the cells set by short writes.
+
+Half a supply lost after linearize
+   The first function bench defined its comparison level before linearize, which makes a new plot, so
+   every later comparison failed with an unknown vector while the deck still printed bit_errors = 0.
+   The macro benches no longer linearize: they sample with meas find, preset every measured value to a
+   failing level and check it, and their measures are tested on a stand-in macro.
+
+KLU stalled in the supply ramp
+   The calibrated read slice with KLU, rshunt = 1e12 and device bypass stopped 16 ns into the ramp with
+   a time step too small at a level-shifter node. rshunt = 1e10 runs, and the slice took 2.9 minutes
+   against 5.1 with the default solver.
+
+Delay line started at wlen could not fire before the bitline discharged
+   At 1.0 V the pfet_01v8 logic of the sae path takes 0.3 to 0.9 ns a stage at tt, while an lvt cell
+   takes a data bitline to 100 mV about 0.25 ns after its word line. The binary line with a bypass
+   select per bit took 4.26 ns from its input to sae at code 0 at tt (1.80 ns at ff_hot), and a tapped
+   chain with a two-level select 2.6 ns, so every code passed calibration with the bitline fully
+   discharged. The line now starts with act, its fixed part runs while the wells swing, and the edge
+   enters the chain of 16 starved pairs at the selected pair, so the fixed part is one pair and the
+   driver. At tt code 0 now fires sae 3.19 ns after the clock edge, before the forced fail of the
+   trial is released at 3.36 ns, so it fails calibration.
+
+Kept code below its range at tt (three attempts)
+   With the line started at act, the calibrated read slice at tt kept code 2 with the replica bitline
+   loaded by 0.1 pF (nfet 4/3 on each side), code 2 with 0.2 pF (4/6) and 0.3 pF (4/9), and code 3
+   with 0.5 pF (4/16) and with 1.1 pF (8/16), against the range 4 to 11. ff_hot kept code 3 with
+   0.5 pF, and ss_cold code 1 at every load. The pass is set less by the replica swing than by the
+   first code whose sae follows the release of the trial's forced fail at wlen, so more load moves it
+   little. The kept_code_min row stays open with code 3.

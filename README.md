@@ -6,7 +6,8 @@ dormant rows hold their n-well at VPB = 1.6 V and their p-well at VNB = -0.5 V, 
 row's wells swing to VDD and VSS together with its word line. The selected cells read at the low
 threshold, and every other cell holds its data with reverse body bias. A replica column with a four-bit
 current-starved delay line times sense enable, and a start-up calibration in SystemVerilog picks the
-delay code.
+delay code. The delay line starts with act on a read, while the selected row's wells swing, because its
+pfet_01v8 logic at 1.0 V is several times slower than an lvt cell discharging a bitline.
 
 ```
              clk addr[3:0] we din[15:0]     start
@@ -17,7 +18,7 @@ delay code.
           | act, wlen      |------------->| (SystemVerilog)|
           +--+---------+---+   rep_q      +---------------+
              |         |  \____________________^
-     latched address   |  wlen -> delay line -> sae
+     latched address   |  act (read) -> delay line -> sae
              |         |
   +----------v--+  +---v--------------------------------------+
   | row decoder |->| row 0..15: word-line driver, n-well and   |
@@ -36,40 +37,86 @@ delay code.
 
 ## Results
 
-All figures come from schematic simulations in ngspice (no row is drawn yet), run with
-`signoff sim signoff/lamwell.toml BENCH --corner CORNER` unless the source column says otherwise.
-Rows marked open are on signoff/pending. The whole `signoff run` did not complete within the session
-that built this cut, so no row has a figure at every corner yet.
+Every figure below comes from a schematic simulation in ngspice (no row is drawn yet), taken from
+the complete `signoff run signoff/lamwell.toml` of this cut, run on 8 cores (the in-session run whose
+bench times are given under Speed), unless the source says otherwise. A row marked open is on
+signoff/pending with its reason.
 
-| row | limit | figure, corner | source | state |
-|---|---|---|---|---|
-| function_typical (bit errors, 20 MHz) | 0 | not measured: the in-session run was stopped at its 60-minute time-out with the whole suite on the machine | function bench, schematic | open |
-| function (every corner) | 0 | not measured (ss_cold reads fail in the access and disturb benches; other corners stopped before the end) | signoff run (CI), schematic | open |
-| function_reads | at least 32 | not measured | function bench, schematic | open |
-| calibration_cycles | at most 24 | not measured | function bench, schematic | open |
-| calibration_pass | 0 | not measured | function bench, schematic | open |
-| sense_mismatch | 0 | 0 errors at tt, nominal devices (no mismatch sample yet); the same slice read and calibrated (ready 1, cal_fail 0) | signoff sim sense, schematic | open |
-| disturb | 0 | 0 at tt, ff_hot, fs_cold and sf_hot; 16 at ss_cold, where reads fail | signoff run (in-session CI), schematic | open |
-| access | at most 20 ns (stretch 10) | not measured: at ss_cold dout never changed, so the read fails there | signoff run (in-session CI), schematic | open |
-| leakage | at most 0.5 uA | 214.7 uA at ff_hot, 213.5 uA of it a trapezoidal-integration artifact of the tub diodes | signoff sim leakage, schematic | open |
-| leakage_ratio | at least 3 | 4.56 at ff_hot (7.50 at tt) | array_leakage bench, schematic, run before the well switches were lengthened | open until rerun |
-| read_snm | at least 60 mV | 168.2 mV at tt nominal; 68.4 to 81.4 mV over 3 samples at sf_hot | snm bench, schematic; the 30-sample run was not done | open |
-| read_energy | at most 6 pJ | not measured (time-out); the trapezoidal tub-diode artifact also reaches this bench | energy bench | open |
-| bitline_speedup (stretch) | at least 1.5 | 1.18 at tt, 1.25 at ss_cold | bitline bench, schematic, run before the well switches were lengthened | unmet, stretch |
-| stress | at most 1.8 V | 1.725 V on the well drivers at ss_cold, 1.746 V at ff_hot (row bench of the drivers only) | row timing bench, schematic; the stress slice timed out | open |
-| startup | 0 | not measured (time-out) | stress bench | open |
-| model_access, logic_bench, logic_reset, flow_* | | not built | | open |
-| delay_step_min / max (project) | 0.5 to 1.5 | 0.984 / 1.028 rising, 0.996 / 1.005 falling at tt | signoff sim delay_line, schematic | met at tt |
-| replica_held (project) | 0 | not measured | function bench, schematic | open |
-| wells_at_wlen (project) | at most 50 mV | not measured | function bench, schematic | open |
-| cal_transistor_code (project) | 0 | 0 at tt, 8 at ss_cold (kept code 15 instead of 7) | signoff sim cal_cells, kit-cell transistors | open |
-| cal_transistor_settle (project) | 0 | 7 late bits at tt and at ss_cold | signoff sim cal_cells | open |
+| row | limit | figures by corner | state |
+|---|---|---|---|
+| function_typical (bit errors at 20 MHz) | 0 | 0 at tt, 32 words read | met |
+| function (every corner) | 0 | 0 at tt and sf_hot; no figure at ss_cold and fs_cold, where the transient stopped at a tub diode with KLU (at 750 ns and 18 ns); ff_hot stopped by its time-out | open |
+| function_reads | at least 32 | 32 at tt and sf_hot | open (as function) |
+| calibration_cycles | at most 24 | 7 at tt, 9 at sf_hot | open (as function) |
+| calibration_pass | 0 | 0 at tt and sf_hot | open (as function) |
+| kept_code_min, kept_code_max (project) | 4 to 11 at tt | 3 at tt (5 at sf_hot) | open: below the range after three attempts (failure notes) |
+| replica_held (project) | 0 | 0 at tt and sf_hot | open (as function) |
+| wells_at_wlen (project) | at most 50 mV | 38.1 mV at tt, 3.6 mV at sf_hot | open (as function) |
+| sae_split (project) | at least 50 mV | 797 mV at tt, 847 mV at sf_hot (the data bitline is nearly discharged at sae) | open (as function) |
+| sae_width_macro (project) | at least 3.63 ns | 6.80 ns at tt, 7.25 ns at sf_hot | open (as function) |
+| disturb | 0 | 0 at every corner | met |
+| sense_mismatch, 4 samples | 0 | 0 at tt, ff_hot and fs_cold; 2 to 3 at sf_hot; 6 to 9 at ss_cold (one sample each at ff_hot and sf_hot stopped by its time-out) | open |
+| access | at most 20 ns (stretch 10) | no figure: the ss_cold transient stopped at a tub diode with KLU at 750 ns; the sense slice reads in 15.3 to 16.2 ns at ss_cold | open |
+| leakage | at most 0.5 uA | 52.9 uA at ff_hot: VDD 1.59, VPB 0.005, VNB 51.3, logic 0.001 | open |
+| leakage_ratio | at least 3 | 4.55 at ff_hot | met |
+| read_snm, 30 samples | at least 60 mV | worst 132.5 at tt, 138.1 at ss_cold, 133.8 at ff_hot, 166.5 at fs_cold, 62.9 at sf_hot | met |
+| read_energy | at most 6 pJ | no figure: the bench stalls at its start | open |
+| bitline_speedup (stretch) | at least 1.5 | 1.16 at tt, 1.19 at ss_cold, 1.11 at ff_hot, 1.37 at fs_cold, 1.15 at sf_hot | unmet, stretch |
+| stress | at most 1.8 V | 1.717 at tt, 1.750 at ss_cold, 1.747 at sf_hot; ff_hot and fs_cold stopped by their 15-minute time-out (1.884 V at ff_hot in a run of the bench alone) | open |
+| startup | 0 | 16 at tt, ss_cold and sf_hot (every p-well rises 0.40 to 0.50 V while VDD is still 0) | open |
+| delay_step_min, delay_step_max (project) | 0.5 to 1.5 | 0.92 to 1.02 over every corner | met |
+| latch_hold (project) | at most 0.6 ns | -0.1 at tt, -0.4 at ss_cold, 0.0 at ff_hot, -0.5 at fs_cold, -0.1 at sf_hot | met |
+| sae_width (project, control bench) | at least 3.63 ns | 7.74 at tt, 3.61 at ff_hot, 13.7 at fs_cold, 8.30 at sf_hot; no figure at ss_cold, where no read ends before clk falls | open |
+| act_to_wlen (project) | at most 4.2 ns | 2.10 at tt, 1.00 at ff_hot, 3.17 at fs_cold, 3.10 at sf_hot; no figure at ss_cold (about 5.8 ns in its waveforms) | open |
+| cal_transistor_code (project) | 0 | 0 at tt, ff_hot, fs_cold, sf_hot; 8 at ss_cold (code 15 kept instead of 7) | open |
+| cal_transistor_settle (project) | 0 | 7 at tt, ss_cold and sf_hot, 11 at fs_cold, 0 at ff_hot | open |
+| model_access, logic_bench, logic_reset, flow_* | | not built | open |
 
-Bench times, one thread, schematic: sense at tt 5.4 minutes (27 cycles of the two-row slice),
-disturb at tt about 19 minutes with six other simulations on the machine, delay_line at tt 1.4
-minutes, cal_cells under a minute. The function bench at tt ran for more than 30 minutes of CPU
-time, against the 15 minutes planned, so that target is missed. The whole CI was started once at the end of the session, with the function time-out at 60 minutes; it had not finished when the session closed, so its wall time is not recorded. The time-out is now 80 minutes.
+The calibrated read below is the sense slice at tt (doc/read_tt.png, made by scripts/plot_read.py
+from a `signoff sim` run of the sense bench). The delay line starts with act, the replica trial is
+held at fail until wlen rises, and sae fires 4.4 ns after the clock edge, when bl0 has already fallen
+to ground and the loaded replica bitline has moved by a few tens of millivolts.
 
+![calibrated read at tt](doc/read_tt.png)
+
+Access path of word 1's read in the function bench (schematic):
+
+| step | tt | sf_hot |
+|---|---|---|
+| clk to wlen | 2.71 ns | 3.77 ns |
+| wlen to sae | 1.65 ns | 1.76 ns |
+| sae to dout | 1.59 ns | 1.84 ns |
+| clk to dout | 5.95 ns | 7.37 ns |
+
+## Speed
+
+The macro benches and the slices use KLU with device bypass and rshunt = 1e10 (benches/lamwell_solver.inc).
+On the calibrated read slice at tt, the same deck with the default solver and with these options
+kept code 3 and 0 bit errors, and clk to sae was 4.360 and 4.358 ns and clk to dout 5.852 and
+5.853 ns (signoff sim sense at tt, run beside the sign-off run: 6.1 minutes against 5.0). KLU with
+rshunt = 1e12 stalled in the supply ramp, and with rshunt = 1e10 it still stops at a tub diode in the
+function bench at ss_cold and fs_cold and in the access bench at ss_cold.
+
+The in-session sign-off run on 8 cores took 80 minutes of wall time and 445 minutes of CPU time,
+against the CI budget of 200 core-minutes, which is missed. Its bench times, from scripts/bench_times.py
+(which counts a run stopped by its time-out only up to its log's last write, so the function bench at
+ff_hot and the energy bench read short):
+
+| bench | runs | minutes | longest |
+|---|---|---|---|
+| function | 5 | 110.2 (ff_hot stopped at its 80-minute limit, not counted in full) | 59.5 (tt) |
+| sense | 20 | 109.3 | 10.5 |
+| disturb | 5 | 67.6 | 21.0 |
+| access | 1 | 16.4 | 16.4 |
+| delay_line | 5 | 14.7 | 3.1 |
+| stress | 5 | 10.0 | 3.7 (two stopped at 15 minutes) |
+| snm | 150 | 7.1 | 0.1 |
+| energy | 1 | 6.7 (stopped at 10 minutes) | 6.7 |
+| cal_cells, control, leakage, array_leakage, bitline | 17 | 9.0 | 1.5 |
+
+The function bench took 33 minutes at sf_hot and 60 at tt with seven other simulations on the
+machine, against 20 minutes planned, and its limit is now 95 minutes. CI prints every bench's time
+and their sum at its end.
 
 ## Commands
 
@@ -92,7 +139,7 @@ and what is not met yet is listed in signoff/pending.
 | clk | input | VDD | a rising edge starts an access, the low phase precharges |
 | addr[3:0] | input | VDD | word address, latched at the rising edge of clk |
 | din[15:0] | input | VDD | write data, latched with addr |
-| we | input | VDD | high for a write, forced low during calibration |
+| we | input | VDD | high for a write, latched with addr, forced low during calibration |
 | start | input | VDD | start-up request, any pulse; must be high while the supplies ramp |
 | dout[15:0] | output | VDD | read data, held until the next read completes |
 | ready | output | VDD | high once calibration has finished, until the next start |
@@ -103,6 +150,11 @@ and what is not met yet is listed in signoff/pending.
 
 VPB and VNB must come up before VDD and go down after it.
 
+addr, din and we are latched by latches that close on the rising edge of clk. Against the 50% point
+of the clk pin, they need a setup time of 2.6 ns and a hold time of 0.0 ns over the five corners
+(control bench, schematic: setup 0.7 ns at tt and 2.6 ns at ss_cold, hold -0.1 ns at tt, -0.4 ns at
+ss_cold and 0.0 ns at ff_hot). The benches change inputs 1 ns after each rising edge.
+
 ## Layout of the project
 
 | folder | contents |
@@ -110,10 +162,11 @@ VPB and VNB must come up before VDD and go down after it.
 | spice/ | one subcircuit a block, hand-written |
 | rtl/ | the calibration FSM |
 | benches/ | ngspice decks, the d_cosim hook-up and the stress scan |
-| scripts/ | the synthesis of the FSM into kit cells, the bench stimulus generator |
+| scripts/ | the synthesis of the FSM into kit cells, the bench stimulus generator, bench times, the read plot |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | tests of the project's own measurement code, and their inputs |
-| doc/ | the design review table and the design failures met |
+| tests/ | tests of the project's own measurement code, a stand-in macro for them, their inputs and patches |
+| doc/ | the design review table, the design failures met, and the read plot (made by scripts/plot_read.py) |
 
 The tools used are those of the machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys, the SKY130
-kit under PDK_ROOT, and Python 3 with numpy and pytest.
+kit under PDK_ROOT, patch, and Python 3 with numpy and pytest (and matplotlib for the read plot only).
+The test target installs pytest when it is missing.
