@@ -62,7 +62,7 @@ signoff/pending with its reason.
 | read_snm, 30 samples | at least 60 mV | worst 132.5 at tt, 138.1 at ss_cold, 133.8 at ff_hot, 166.5 at fs_cold, 62.9 at sf_hot | met |
 | read_energy | at most 6 pJ | no figure: the bench stalls at its start | open |
 | bitline_speedup (stretch) | at least 1.5 | 1.16 at tt, 1.19 at ss_cold, 1.11 at ff_hot, 1.37 at fs_cold, 1.15 at sf_hot | unmet, stretch |
-| stress | at most 1.8 V | 1.717 at tt, 1.750 at ss_cold, 1.747 at sf_hot; ff_hot and fs_cold stopped by their 15-minute time-out (1.884 V at ff_hot in a run of the bench alone) | open |
+| stress | at most 1.8 V | 1.717 at tt, 1.750 at ss_cold, 1.747 at sf_hot; ff_hot and fs_cold stopped by their 15-minute time-out, ff_hot also when run alone (1.884 V at ff_hot in an earlier run of the bench before the control and delay-line changes) | open |
 | startup | 0 | 16 at tt, ss_cold and sf_hot (every p-well rises 0.40 to 0.50 V while VDD is still 0) | open |
 | delay_step_min, delay_step_max (project) | 0.5 to 1.5 | 0.92 to 1.02 over every corner | met |
 | latch_hold (project) | at most 0.6 ns | -0.1 at tt, -0.4 at ss_cold, 0.0 at ff_hot, -0.5 at fs_cold, -0.1 at sf_hot | met |
