@@ -17,8 +17,9 @@ xiso0 s sae rbl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xiso1 sb sae rblb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * latch, two to four times the data pair area so its own offset spread stays small against the margin
-* The wider rbl-side device biases it toward reading 1, a fail (41 to 62 mV over the corners), because its
-* gate-source charge pulls sb down as the foot turns on, which outweighs its extra current.
+* The wider rbl-side device biases it toward reading 1, a fail (41 to 62 mV over the corners on the
+* unloaded replica bitline of the first cut), because its gate-source charge pulls sb down as the foot
+* turns on, which outweighs its extra current.
 xsn0 s sb tail vss sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsn1 sb s tail vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsp0 s sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
