@@ -1,6 +1,4 @@
 energy: supply energy per read at 20 MHz, less leakage
-* Gear, because trapezoidal integration adds a spurious current in every pw2dn tub diode.
-.options method=gear
 * code 7 is the code that calibration keeps at tt in the present design
 .param code=7
 .include $ROOT/spice/lamwell.sp

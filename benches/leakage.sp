@@ -1,6 +1,4 @@
 leakage: dormant macro and calibration logic, clock stopped low
-* Gear, because trapezoidal integration adds a spurious current in every pw2dn tub diode.
-.options method=gear
 .option gmin=1e-15
 .include $ROOT/build/cal/lamwell_cal_cells.sp
 .include $ROOT/spice/lamwell.sp
@@ -83,8 +81,8 @@ cdout15 dout15 0 20f
 
 .control
 save v(vdd) i(vdd) i(vddcal) i(vpb) i(vnb)
-save @d.xmacro.xtubp0.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
-save @d.xmacro.xtubs0.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+save @d.xmacro.xtubp0.dtub[id]
+save @d.xmacro.xtubs0.dtub[id]
 let row = 0
 while row lt 16
   let column = 0

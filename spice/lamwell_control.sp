@@ -5,6 +5,7 @@
 .include lamwell_latch.sp
 .include lamwell_nwell_driver.sp
 .include lamwell_pwell_driver.sp
+.include lamwell_tub.sp
 
 .subckt lamwell_control clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cal_active sae al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 act wlen wen pre_n rd_start vdd vss vpb vnb
 
@@ -81,8 +82,8 @@ xrs0 act vdd vdd rseln vdd vss lamwell_nand3
 xrs1 rseln rsel vdd vss lamwell_inv wn=1.0 wp=2.0
 xrnw rsel rnw vdd vss vpb lamwell_nwell_driver
 xrpw rsel rpw vdd vss vnb lamwell_pwell_driver
-xrtubp rpw rnw sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=100
-xrtubs vss rnw sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=130
+xrtubp rpw rnw lamwell_tub_pw area=150 perim=100
+xrtubs vss rnw lamwell_tub_ps area=500 perim=130
 * cell junctions and well straps of one row, lumped
 crnw rnw vss 20f
 crpw rpw vss 20f
