@@ -2,9 +2,10 @@ PDK_ROOT ?= /opt/pdk
 
 .PHONY: all vectors test signoff function clean
 
-all: cal vectors
+all: cal vectors layout
 
 include mk/cal.mk
+include mk/layout.mk
 
 VECTOR_BENCHES := function access sense disturb stress
 
