@@ -402,3 +402,13 @@ out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lamwell_row.gds")
 out.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(out))
 print(f"{out}: {row_right:.2f} x {row_top - row_bottom:.2f} um")
+
+if len(sys.argv) > 2:
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(out))
+    view.load_layer_props(str(Path(sys.argv[3] if len(sys.argv) > 3 else "/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")))
+    view.max_hier()
+    view.zoom_box(db.DBox(0, row_bottom, row_right, row_top))
+    view.save_image(sys.argv[2], 2400, int(2400 * (row_top - row_bottom) / row_right) + 10)
