@@ -1,5 +1,3 @@
-"""Draws the row core of the Lamwell macro (cell lamwell_row) into build/gds/lamwell_row.gds."""
-
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -7,16 +5,13 @@ from pathlib import Path
 import klayout.db as db
 
 # design rules, um
-diff_space = 0.27  # diff/tap.3
 gate_overhang = 0.13  # poly.8
 contact = 0.17  # licon.1, mcon.1
 contact_to_gate = 0.10  # licon.11 is 0.055
 diff_past_contact = 0.08  # licon.5c is 0.06
-poly_contact_to_diff = 0.19  # licon.14
 npc_around_contact = 0.10  # licon.15
-li_past_contact = 0.08  # li.5
+li_past_contact = 0.10  # li.5 is 0.08
 implant_around_diff = 0.125  # nsd.5a, psd.5a
-nwell_around_pdiff = 0.18  # diff/tap.8
 nwell_to_ndiff = 0.34  # diff/tap.9
 nwell_to_ptap = 0.13  # diff/tap.11
 lvtn_around_gate = 0.18  # lvtn.4b
@@ -114,7 +109,7 @@ def mos(left, kind, length, width, fingers, source, gate, drain, bottom=-0.30, l
     for n, x in enumerate(columns):
         for y in rows:
             contact_stack(x, y)
-        rect("li", x - contact / 2, rows[0] - contact / 2 - 0.1, x + contact / 2, rows[-1] + contact / 2 + 0.1)
+        rect("li", x - contact / 2, rows[0] - contact / 2 - li_past_contact, x + contact / 2, rows[-1] + contact / 2 + li_past_contact)
         strap(x, rows[0] - 0.2, rows[-1] + 0.2, source if n % 2 == 0 else drain)
 
     bar = high + 0.15
@@ -143,6 +138,8 @@ vnb_tub_left = dnwell_space / 2
 x = vnb_tub_left + nwell_inside_dnwell + nwell_to_ptap
 vnb_stripe_left = x
 x += 0.6
+
+# p-well driver shifter, gate buffers and vnb switch
 x = place(x, [
     ("n", 0.15, 0.42, 1, "p_mida", "sel", "p_outa"),
     ("n", 0.15, 0.42, 1, "vnb", "p_outb", "p_mida"),
@@ -155,6 +152,8 @@ x = place(x, [
 ])
 vnb_nwell_left = x - 0.3
 well_tap(vnb_stripe_left, -1.0, vnb_nwell_left - nwell_to_ptap, -0.59, "p", "vnb", [vnb_stripe_left + 0.25])
+
+# pmos of all three drivers with their body at vdd
 x += 0.2
 well_tap(x, -0.205, x + 0.41, 0.205, "n", "vdd", [x + 0.205])
 x = place(x + 0.91, [
@@ -179,6 +178,8 @@ rect("nwell", vnb_nwell_left, tub_bottom - nwell_outside_dnwell, vnb_tub_right +
 x = vnb_tub_right + nwell_outside_dnwell + nwell_to_ptap
 well_tap(x, -0.205, x + 0.41, 0.205, "p", "vss", [x + 0.205])
 x += 0.41 + 0.5
+
+# input inverters' nmos, n-well driver shifter and buffers
 x = place(x, [
     ("n", 0.15, 0.84, 1, "vss", "sel", "p_selb"),
     ("n", 0.15, 0.84, 1, "vss", "sel", "n_selb"),
@@ -190,6 +191,8 @@ x = place(x, [
 ])
 vpb_left = max(x - 0.3, vnb_tub_right + dnwell_to_nwell)
 x = vpb_left + 0.5
+
+# n-well driver pmos in vpb
 well_tap(x, -0.205, x + 0.41, 0.205, "n", "vpb", [x + 0.205])
 x = place(x + 0.91, [
     ("p", 0.2, 1.0, 1, "vpb", "n_outb", "n_mida"),
@@ -208,6 +211,8 @@ rect("nwell", vpb_left, -2.6, vpb_right, 3.8)
 x = vpb_right + nwell_to_ptap + 0.2
 well_tap(x, -0.205, x + 0.41, 0.205, "p", "vss", [x + 0.205])
 x += 0.41 + 0.5
+
+# word-line nand and pull-down
 x = place(x, [
     ("n", 0.15, 2.5, 2, "vss", "wlen", "w_mid"),
     ("n", 0.15, 2.5, 2, "w_mid", "sel", "w_wlb"),
