@@ -13,11 +13,11 @@ xper clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 st
 
 * rows 0, 1 in their tubs
 xrow0 sel0 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw0 pw0 vdd 0 vpb vnb lamwell_row
-xtubp0 pw0 nw0 lamwell_tub_pw area=150 perim=100
-xtubs0 0 nw0 lamwell_tub_ps area=500 perim=130
+xtubp0 pw0 nw0 lamwell_tub_pw area=143 perim=112
+xtubs0 0 nw0 lamwell_tub_ps area=370 perim=143
 xrow1 sel1 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw1 pw1 vdd 0 vpb vnb lamwell_row
-xtubp1 pw1 nw1 lamwell_tub_pw area=150 perim=100
-xtubs1 0 nw1 lamwell_tub_ps area=500 perim=130
+xtubp1 pw1 nw1 lamwell_tub_pw area=143 perim=112
+xtubs1 0 nw1 lamwell_tub_ps area=370 perim=143
 
 * the 14 rows left out: access-device junctions of dormant cells on every bitline, about 0.25 fF each
 cobl0 bl0 0 3.5f

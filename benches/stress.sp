@@ -135,38 +135,38 @@ cnw15 nw15 0 20f
 cpw15 pw15 0 20f
 
 * tub junctions of every row
-xtubp0 pw0 nw0 lamwell_tub_pw area=150 perim=100
-xtubs0 0 nw0 lamwell_tub_ps area=500 perim=130
-xtubp1 pw1 nw1 lamwell_tub_pw area=150 perim=100
-xtubs1 0 nw1 lamwell_tub_ps area=500 perim=130
-xtubp2 pw2 nw2 lamwell_tub_pw area=150 perim=100
-xtubs2 0 nw2 lamwell_tub_ps area=500 perim=130
-xtubp3 pw3 nw3 lamwell_tub_pw area=150 perim=100
-xtubs3 0 nw3 lamwell_tub_ps area=500 perim=130
-xtubp4 pw4 nw4 lamwell_tub_pw area=150 perim=100
-xtubs4 0 nw4 lamwell_tub_ps area=500 perim=130
-xtubp5 pw5 nw5 lamwell_tub_pw area=150 perim=100
-xtubs5 0 nw5 lamwell_tub_ps area=500 perim=130
-xtubp6 pw6 nw6 lamwell_tub_pw area=150 perim=100
-xtubs6 0 nw6 lamwell_tub_ps area=500 perim=130
-xtubp7 pw7 nw7 lamwell_tub_pw area=150 perim=100
-xtubs7 0 nw7 lamwell_tub_ps area=500 perim=130
-xtubp8 pw8 nw8 lamwell_tub_pw area=150 perim=100
-xtubs8 0 nw8 lamwell_tub_ps area=500 perim=130
-xtubp9 pw9 nw9 lamwell_tub_pw area=150 perim=100
-xtubs9 0 nw9 lamwell_tub_ps area=500 perim=130
-xtubp10 pw10 nw10 lamwell_tub_pw area=150 perim=100
-xtubs10 0 nw10 lamwell_tub_ps area=500 perim=130
-xtubp11 pw11 nw11 lamwell_tub_pw area=150 perim=100
-xtubs11 0 nw11 lamwell_tub_ps area=500 perim=130
-xtubp12 pw12 nw12 lamwell_tub_pw area=150 perim=100
-xtubs12 0 nw12 lamwell_tub_ps area=500 perim=130
-xtubp13 pw13 nw13 lamwell_tub_pw area=150 perim=100
-xtubs13 0 nw13 lamwell_tub_ps area=500 perim=130
-xtubp14 pw14 nw14 lamwell_tub_pw area=150 perim=100
-xtubs14 0 nw14 lamwell_tub_ps area=500 perim=130
-xtubp15 pw15 nw15 lamwell_tub_pw area=150 perim=100
-xtubs15 0 nw15 lamwell_tub_ps area=500 perim=130
+xtubp0 pw0 nw0 lamwell_tub_pw area=143 perim=112
+xtubs0 0 nw0 lamwell_tub_ps area=370 perim=143
+xtubp1 pw1 nw1 lamwell_tub_pw area=143 perim=112
+xtubs1 0 nw1 lamwell_tub_ps area=370 perim=143
+xtubp2 pw2 nw2 lamwell_tub_pw area=143 perim=112
+xtubs2 0 nw2 lamwell_tub_ps area=370 perim=143
+xtubp3 pw3 nw3 lamwell_tub_pw area=143 perim=112
+xtubs3 0 nw3 lamwell_tub_ps area=370 perim=143
+xtubp4 pw4 nw4 lamwell_tub_pw area=143 perim=112
+xtubs4 0 nw4 lamwell_tub_ps area=370 perim=143
+xtubp5 pw5 nw5 lamwell_tub_pw area=143 perim=112
+xtubs5 0 nw5 lamwell_tub_ps area=370 perim=143
+xtubp6 pw6 nw6 lamwell_tub_pw area=143 perim=112
+xtubs6 0 nw6 lamwell_tub_ps area=370 perim=143
+xtubp7 pw7 nw7 lamwell_tub_pw area=143 perim=112
+xtubs7 0 nw7 lamwell_tub_ps area=370 perim=143
+xtubp8 pw8 nw8 lamwell_tub_pw area=143 perim=112
+xtubs8 0 nw8 lamwell_tub_ps area=370 perim=143
+xtubp9 pw9 nw9 lamwell_tub_pw area=143 perim=112
+xtubs9 0 nw9 lamwell_tub_ps area=370 perim=143
+xtubp10 pw10 nw10 lamwell_tub_pw area=143 perim=112
+xtubs10 0 nw10 lamwell_tub_ps area=370 perim=143
+xtubp11 pw11 nw11 lamwell_tub_pw area=143 perim=112
+xtubs11 0 nw11 lamwell_tub_ps area=370 perim=143
+xtubp12 pw12 nw12 lamwell_tub_pw area=143 perim=112
+xtubs12 0 nw12 lamwell_tub_ps area=370 perim=143
+xtubp13 pw13 nw13 lamwell_tub_pw area=143 perim=112
+xtubs13 0 nw13 lamwell_tub_ps area=370 perim=143
+xtubp14 pw14 nw14 lamwell_tub_pw area=143 perim=112
+xtubs14 0 nw14 lamwell_tub_ps area=370 perim=143
+xtubp15 pw15 nw15 lamwell_tub_pw area=143 perim=112
+xtubs15 0 nw15 lamwell_tub_ps area=370 perim=143
 
 * the 13 rows left out: access-device junctions of dormant cells on every bitline
 cobl0 bl0 0 3.25f

@@ -22,37 +22,37 @@ xrow13 sel13 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6
 xrow14 sel14 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw14 pw14 vdd vss vpb vnb lamwell_row
 xrow15 sel15 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw15 pw15 vdd vss vpb vnb lamwell_row
 
-* tub junctions of each row: p-well to deep n-well, substrate to deep n-well (about 48 um by 3 um of p-well)
-xtubp0 pw0 nw0 lamwell_tub_pw area=150 perim=100
-xtubs0 vss nw0 lamwell_tub_ps area=500 perim=130
-xtubp1 pw1 nw1 lamwell_tub_pw area=150 perim=100
-xtubs1 vss nw1 lamwell_tub_ps area=500 perim=130
-xtubp2 pw2 nw2 lamwell_tub_pw area=150 perim=100
-xtubs2 vss nw2 lamwell_tub_ps area=500 perim=130
-xtubp3 pw3 nw3 lamwell_tub_pw area=150 perim=100
-xtubs3 vss nw3 lamwell_tub_ps area=500 perim=130
-xtubp4 pw4 nw4 lamwell_tub_pw area=150 perim=100
-xtubs4 vss nw4 lamwell_tub_ps area=500 perim=130
-xtubp5 pw5 nw5 lamwell_tub_pw area=150 perim=100
-xtubs5 vss nw5 lamwell_tub_ps area=500 perim=130
-xtubp6 pw6 nw6 lamwell_tub_pw area=150 perim=100
-xtubs6 vss nw6 lamwell_tub_ps area=500 perim=130
-xtubp7 pw7 nw7 lamwell_tub_pw area=150 perim=100
-xtubs7 vss nw7 lamwell_tub_ps area=500 perim=130
-xtubp8 pw8 nw8 lamwell_tub_pw area=150 perim=100
-xtubs8 vss nw8 lamwell_tub_ps area=500 perim=130
-xtubp9 pw9 nw9 lamwell_tub_pw area=150 perim=100
-xtubs9 vss nw9 lamwell_tub_ps area=500 perim=130
-xtubp10 pw10 nw10 lamwell_tub_pw area=150 perim=100
-xtubs10 vss nw10 lamwell_tub_ps area=500 perim=130
-xtubp11 pw11 nw11 lamwell_tub_pw area=150 perim=100
-xtubs11 vss nw11 lamwell_tub_ps area=500 perim=130
-xtubp12 pw12 nw12 lamwell_tub_pw area=150 perim=100
-xtubs12 vss nw12 lamwell_tub_ps area=500 perim=130
-xtubp13 pw13 nw13 lamwell_tub_pw area=150 perim=100
-xtubs13 vss nw13 lamwell_tub_ps area=500 perim=130
-xtubp14 pw14 nw14 lamwell_tub_pw area=150 perim=100
-xtubs14 vss nw14 lamwell_tub_ps area=500 perim=130
-xtubp15 pw15 nw15 lamwell_tub_pw area=150 perim=100
-xtubs15 vss nw15 lamwell_tub_ps area=500 perim=130
+* tub junctions of each row as drawn: p-well to deep n-well (143 um2), substrate to deep n-well (370 um2)
+xtubp0 pw0 nw0 lamwell_tub_pw area=143 perim=112
+xtubs0 vss nw0 lamwell_tub_ps area=370 perim=143
+xtubp1 pw1 nw1 lamwell_tub_pw area=143 perim=112
+xtubs1 vss nw1 lamwell_tub_ps area=370 perim=143
+xtubp2 pw2 nw2 lamwell_tub_pw area=143 perim=112
+xtubs2 vss nw2 lamwell_tub_ps area=370 perim=143
+xtubp3 pw3 nw3 lamwell_tub_pw area=143 perim=112
+xtubs3 vss nw3 lamwell_tub_ps area=370 perim=143
+xtubp4 pw4 nw4 lamwell_tub_pw area=143 perim=112
+xtubs4 vss nw4 lamwell_tub_ps area=370 perim=143
+xtubp5 pw5 nw5 lamwell_tub_pw area=143 perim=112
+xtubs5 vss nw5 lamwell_tub_ps area=370 perim=143
+xtubp6 pw6 nw6 lamwell_tub_pw area=143 perim=112
+xtubs6 vss nw6 lamwell_tub_ps area=370 perim=143
+xtubp7 pw7 nw7 lamwell_tub_pw area=143 perim=112
+xtubs7 vss nw7 lamwell_tub_ps area=370 perim=143
+xtubp8 pw8 nw8 lamwell_tub_pw area=143 perim=112
+xtubs8 vss nw8 lamwell_tub_ps area=370 perim=143
+xtubp9 pw9 nw9 lamwell_tub_pw area=143 perim=112
+xtubs9 vss nw9 lamwell_tub_ps area=370 perim=143
+xtubp10 pw10 nw10 lamwell_tub_pw area=143 perim=112
+xtubs10 vss nw10 lamwell_tub_ps area=370 perim=143
+xtubp11 pw11 nw11 lamwell_tub_pw area=143 perim=112
+xtubs11 vss nw11 lamwell_tub_ps area=370 perim=143
+xtubp12 pw12 nw12 lamwell_tub_pw area=143 perim=112
+xtubs12 vss nw12 lamwell_tub_ps area=370 perim=143
+xtubp13 pw13 nw13 lamwell_tub_pw area=143 perim=112
+xtubs13 vss nw13 lamwell_tub_ps area=370 perim=143
+xtubp14 pw14 nw14 lamwell_tub_pw area=143 perim=112
+xtubs14 vss nw14 lamwell_tub_ps area=370 perim=143
+xtubp15 pw15 nw15 lamwell_tub_pw area=143 perim=112
+xtubs15 vss nw15 lamwell_tub_ps area=370 perim=143
 .ends lamwell

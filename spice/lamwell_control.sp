@@ -82,11 +82,11 @@ xrs0 act vdd vdd rseln vdd vss lamwell_nand3
 xrs1 rseln rsel vdd vss lamwell_inv wn=1.0 wp=2.0
 xrnw rsel rnw vdd vss vpb lamwell_nwell_driver
 xrpw rsel rpw vdd vss vnb lamwell_pwell_driver
-xrtubp rpw rnw lamwell_tub_pw area=150 perim=100
-xrtubs vss rnw lamwell_tub_ps area=500 perim=130
-* cell junctions and well straps of one row, lumped
-crnw rnw vss 20f
-crpw rpw vss 20f
+xrtubp rpw rnw lamwell_tub_pw area=143 perim=112
+xrtubs vss rnw lamwell_tub_ps area=370 perim=143
+* well wiring of the drawn row as extracted (100 fF on nw, 50 fF on pw) and its cells' junctions
+crnw rnw vss 120f
+crpw rpw vss 65f
 
 * n-well detector
 * The lvt follower pulls nwx down with rnw once rnw is within about one lvt threshold of vdd.
@@ -115,8 +115,11 @@ xrd0 act weln rdx vdd vss lamwell_nand2 wp=1.68
 xrd1 rdx rd_start vdd vss lamwell_inv wn=1.5 wp=4.0
 
 * column enables
-xwe0 wlen wel wenx vdd vss lamwell_nand2
-xwe1 wenx wen vdd vss lamwell_inv wn=2.0 wp=4.0
+* wen drives 64 um of write-driver gates and must be up with the word line, since a cell that
+* reads before its write driver pulls discharges the floating high bitline too, and both sides
+* end low. At wp = 4 it reached 90% of vdd 8 ns after wlen at ss_cold.
+xwe0 wlen wel wenx vdd vss lamwell_nand2 wn=2.0 wp=1.68
+xwe1 wenx wen vdd vss lamwell_inv wn=3.0 wp=12.0
 xpr0 clk pren0 vdd vss lamwell_inv wn=1.0 wp=2.0
 xpr1 pren0 pre_n vdd vss lamwell_inv wn=3.0 wp=6.0
 .ends lamwell_control

@@ -35,6 +35,4 @@ xc15 bl15 blb15 wl nw pw vdd vss lamwell_cell
 * replica cell at the far end of the word line
 xrep rbl rblb wl nw pw vdd vss lamwell_replica_cell
 
-* word-line wire, about 50 um (17 cells and two dummies at a 2.5 um pitch) at 0.2 fF/um
-cwl wl vss 10f
 .ends lamwell_row
