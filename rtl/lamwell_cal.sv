@@ -11,45 +11,54 @@ module lamwell_cal (
 );
 
     logic [1:0] hold;
-    logic       trial;
     logic       release_now;
-    logic       sample;
-    logic       last_code;
+    logic       passed;
+    logic       primed;
+    logic       last_trial;
+    logic       done;
 
     // start synchroniser, set asynchronously so that any pulse is seen
-    always_ff @(posedge clk or posedge start)
+    always_ff @(negedge clk or posedge start)
         if (start) hold <= 2'b11;
         else       hold <= {hold[0], 1'b0};
 
     assign release_now = hold[1] & ~hold[0];
-    assign sample      = trial & cal_active & ~hold[1];
-    assign last_code   = code == 4'd15;
 
-    // The code and cal_active have no asynchronous clear. A read that is in
-    // flight when start arrives keeps its delay code until the next edge.
+    // replica result of the read before this edge
     always_ff @(posedge clk)
+        passed <= rep_q;
+
+    // The code and cal_active change on the falling edge, so they settle in the
+    // low phase before the read that uses them. The code steps one trial ahead
+    // of the result: trial k is judged while trial k + 1 runs, so a pass leaves
+    // the code at k + 1, the guarded code. Code 15 is held for its own trial,
+    // which ends in cal_fail either way, since a pass there leaves no guard step.
+    assign done = ~hold[1] & cal_active & primed & (passed | last_trial);
+
+    always_ff @(negedge clk)
         if (hold[1]) begin
             code       <= 4'd0;
             cal_active <= release_now;
-            trial      <= 1'b0;
-        end else begin
-            trial <= cal_active;
-            if (sample) begin
-                if (!last_code)
-                    code <= code + 4'd1;
-                if (rep_q || last_code)
-                    cal_active <= 1'b0;
-            end
+            primed     <= 1'b0;
+            last_trial <= 1'b0;
+        end else if (cal_active) begin
+            primed <= 1'b1;
+            if (done)
+                cal_active <= 1'b0;
+            else if (code != 4'd15)
+                code <= code + 4'd1;
+            else
+                last_trial <= 1'b1;
         end
 
     // flags, cleared at once by start
-    always_ff @(posedge clk or posedge start)
+    always_ff @(negedge clk or posedge start)
         if (start) begin
             ready    <= 1'b0;
             cal_fail <= 1'b0;
-        end else if (sample && (rep_q || last_code)) begin
+        end else if (done) begin
             ready    <= 1'b1;
-            cal_fail <= last_code;
+            cal_fail <= last_trial;
         end
 
 endmodule
