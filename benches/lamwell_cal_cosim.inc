@@ -5,7 +5,8 @@ ain [clk start rep_q] [dclk dstart drep_q] cal_adc
 .model cal_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 
 * code is a vector port, so Icarus hands its bits over msb first
-* delay stands in for the clock-to-output time of a kit flip-flop
+* The outputs change at the falling edge, half a cycle before a read uses them, so the kit
+* flip-flops' 2 to 5 ns at tt stay out of the read path and 300 ps stands in for them.
 acal [dclk dstart drep_q] [dcode3 dcode2 dcode1 dcode0 dcal_active dready dcal_fail] cal_fsm
 .model cal_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal/lamwell_cal.vvp"] delay=300p
 

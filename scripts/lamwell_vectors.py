@@ -17,9 +17,10 @@ SETTLE_NS = 1.0
 RAMP_START_HIGH_NS = 70.0
 
 # start request from just after edge 0 to just after edge 1, synchroniser
-# release at edge 3, trials from edge 4, ready at edge 20 at the latest
+# release at the fall after edge 2, trials from edge 3, ready after the fall
+# that follows edge 19 at the latest
 START_EDGE = 0
-FIRST_TRIAL_EDGE = 4
+FIRST_TRIAL_EDGE = 3
 CAL_EDGES = 21
 
 READ, WRITE = "r", "w"
