@@ -78,8 +78,12 @@ xact0 clk dqn actn vdd vss lamwell_nand2 wn=1.68 wp=4.0
 xact1 actn act vdd vss lamwell_inv wn=2.0 wp=10.0
 
 * replica well driver, same select path and well load as one row
-xrs0 act vdd vdd rseln vdd vss lamwell_nand3
-xrs1 rseln rsel vdd vss lamwell_inv wn=1.0 wp=2.0
+xrs0 act vdd vdd rseln vdd vss lamwell_nand3 wn=2.5 wp=1.68
+xrs1 rseln rsel vdd vss lamwell_inv wn=2.0 wp=8.0
+* the row's word-line nand input and the extracted sel wire
+xrsl0 vdd rsel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsl1 vss rsel vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+crsel rsel vss 22f
 xrnw rsel rnw vdd vss vpb lamwell_nwell_driver
 xrpw rsel rpw vdd vss vnb lamwell_pwell_driver
 xrtubp rpw rnw lamwell_tub_pw area=143 perim=112
@@ -115,10 +119,10 @@ xrd0 act weln rdx vdd vss lamwell_nand2 wp=1.68
 xrd1 rdx rd_start vdd vss lamwell_inv wn=1.5 wp=4.0
 
 * column enables
-* wen drives 64 um of write-driver gates and must be up with the word line, since a cell that
-* reads before its write driver pulls discharges the floating high bitline too, and both sides
-* end low. At wp = 4 it reached 90% of vdd 8 ns after wlen at ss_cold.
-xwe0 wlen wel wenx vdd vss lamwell_nand2 wn=2.0 wp=1.68
+* wen follows act, not wlen, so the low bitline of a write is down before the word line opens.
+* A cell that reads first discharges the floating high bitline as well, and at ss_cold both
+* sides ended low with wen started at wlen, even at this size.
+xwe0 act wel wenx vdd vss lamwell_nand2 wn=2.0 wp=1.68
 xwe1 wenx wen vdd vss lamwell_inv wn=3.0 wp=12.0
 xpr0 clk pren0 vdd vss lamwell_inv wn=1.0 wp=2.0
 xpr1 pren0 pre_n vdd vss lamwell_inv wn=3.0 wp=6.0
