@@ -74,8 +74,9 @@ xdl1 dset dq dqn vdd vss lamwell_nor2
 
 * act, high from the clock edge until the access is done
 * clk drives the nand's top device directly, so act follows the pin by one nfet and one pfet edge
-xact0 clk dqn actn vdd vss lamwell_nand2 wn=1.68 wp=4.0
-xact1 actn act vdd vss lamwell_inv wn=2.0 wp=10.0
+* act carries 16 decoder nand3 inputs and took 3 ns to rise at ss_cold at wp = 10
+xact0 clk dqn actn vdd vss lamwell_nand2 wn=4.0 wp=4.0
+xact1 actn act vdd vss lamwell_inv wn=4.0 wp=24.0
 
 * replica well driver, same select path and well load as one row
 xrs0 act vdd vdd rseln vdd vss lamwell_nand3 wn=2.5 wp=1.68
