@@ -14,7 +14,4 @@ ROW_NETLIST ?= $(SIGNOFF_NETLIST)
 
 .PHONY: row-wiring
 row-wiring:
-	@for net in wl bl0 nw pw; do \
-	  awk -v net=$$net 'toupper($$1) ~ /^C/ && ($$2 == net || $$3 == net) { sum += $$4 } \
-	    END { if (sum <= 0) exit 1; printf "%s_fF = %.3f\n", net, sum * 1e15 }' $(ROW_NETLIST) || exit 1; \
-	done
+	python3 scripts/row_wiring.py $(ROW_NETLIST) wl bl0 nw pw
