@@ -68,22 +68,22 @@ cdout14 dout14 0 20f
 cdout15 dout15 0 20f
 
 * checkerboard data, so words 0 (0xaaaa) and 1 (0x5555) differ in every bit
-.ic v(xmacro.xrow0.xc0.q)=0 v(xmacro.xrow0.xc0.qb)={vdd} v(xmacro.xrow0.xc1.q)={vdd} v(xmacro.xrow0.xc1.qb)=0 v(xmacro.xrow0.xc2.q)=0 v(xmacro.xrow0.xc2.qb)={vdd} v(xmacro.xrow0.xc3.q)={vdd} v(xmacro.xrow0.xc3.qb)=0 v(xmacro.xrow0.xc4.q)=0 v(xmacro.xrow0.xc4.qb)={vdd} v(xmacro.xrow0.xc5.q)={vdd} v(xmacro.xrow0.xc5.qb)=0 v(xmacro.xrow0.xc6.q)=0 v(xmacro.xrow0.xc6.qb)={vdd} v(xmacro.xrow0.xc7.q)={vdd} v(xmacro.xrow0.xc7.qb)=0 v(xmacro.xrow0.xc8.q)=0 v(xmacro.xrow0.xc8.qb)={vdd} v(xmacro.xrow0.xc9.q)={vdd} v(xmacro.xrow0.xc9.qb)=0 v(xmacro.xrow0.xc10.q)=0 v(xmacro.xrow0.xc10.qb)={vdd} v(xmacro.xrow0.xc11.q)={vdd} v(xmacro.xrow0.xc11.qb)=0 v(xmacro.xrow0.xc12.q)=0 v(xmacro.xrow0.xc12.qb)={vdd} v(xmacro.xrow0.xc13.q)={vdd} v(xmacro.xrow0.xc13.qb)=0 v(xmacro.xrow0.xc14.q)=0 v(xmacro.xrow0.xc14.qb)={vdd} v(xmacro.xrow0.xc15.q)={vdd} v(xmacro.xrow0.xc15.qb)=0
-.ic v(xmacro.xrow1.xc0.q)={vdd} v(xmacro.xrow1.xc0.qb)=0 v(xmacro.xrow1.xc1.q)=0 v(xmacro.xrow1.xc1.qb)={vdd} v(xmacro.xrow1.xc2.q)={vdd} v(xmacro.xrow1.xc2.qb)=0 v(xmacro.xrow1.xc3.q)=0 v(xmacro.xrow1.xc3.qb)={vdd} v(xmacro.xrow1.xc4.q)={vdd} v(xmacro.xrow1.xc4.qb)=0 v(xmacro.xrow1.xc5.q)=0 v(xmacro.xrow1.xc5.qb)={vdd} v(xmacro.xrow1.xc6.q)={vdd} v(xmacro.xrow1.xc6.qb)=0 v(xmacro.xrow1.xc7.q)=0 v(xmacro.xrow1.xc7.qb)={vdd} v(xmacro.xrow1.xc8.q)={vdd} v(xmacro.xrow1.xc8.qb)=0 v(xmacro.xrow1.xc9.q)=0 v(xmacro.xrow1.xc9.qb)={vdd} v(xmacro.xrow1.xc10.q)={vdd} v(xmacro.xrow1.xc10.qb)=0 v(xmacro.xrow1.xc11.q)=0 v(xmacro.xrow1.xc11.qb)={vdd} v(xmacro.xrow1.xc12.q)={vdd} v(xmacro.xrow1.xc12.qb)=0 v(xmacro.xrow1.xc13.q)=0 v(xmacro.xrow1.xc13.qb)={vdd} v(xmacro.xrow1.xc14.q)={vdd} v(xmacro.xrow1.xc14.qb)=0 v(xmacro.xrow1.xc15.q)=0 v(xmacro.xrow1.xc15.qb)={vdd}
-.ic v(xmacro.xrow2.xc0.q)=0 v(xmacro.xrow2.xc0.qb)={vdd} v(xmacro.xrow2.xc1.q)={vdd} v(xmacro.xrow2.xc1.qb)=0 v(xmacro.xrow2.xc2.q)=0 v(xmacro.xrow2.xc2.qb)={vdd} v(xmacro.xrow2.xc3.q)={vdd} v(xmacro.xrow2.xc3.qb)=0 v(xmacro.xrow2.xc4.q)=0 v(xmacro.xrow2.xc4.qb)={vdd} v(xmacro.xrow2.xc5.q)={vdd} v(xmacro.xrow2.xc5.qb)=0 v(xmacro.xrow2.xc6.q)=0 v(xmacro.xrow2.xc6.qb)={vdd} v(xmacro.xrow2.xc7.q)={vdd} v(xmacro.xrow2.xc7.qb)=0 v(xmacro.xrow2.xc8.q)=0 v(xmacro.xrow2.xc8.qb)={vdd} v(xmacro.xrow2.xc9.q)={vdd} v(xmacro.xrow2.xc9.qb)=0 v(xmacro.xrow2.xc10.q)=0 v(xmacro.xrow2.xc10.qb)={vdd} v(xmacro.xrow2.xc11.q)={vdd} v(xmacro.xrow2.xc11.qb)=0 v(xmacro.xrow2.xc12.q)=0 v(xmacro.xrow2.xc12.qb)={vdd} v(xmacro.xrow2.xc13.q)={vdd} v(xmacro.xrow2.xc13.qb)=0 v(xmacro.xrow2.xc14.q)=0 v(xmacro.xrow2.xc14.qb)={vdd} v(xmacro.xrow2.xc15.q)={vdd} v(xmacro.xrow2.xc15.qb)=0
-.ic v(xmacro.xrow3.xc0.q)={vdd} v(xmacro.xrow3.xc0.qb)=0 v(xmacro.xrow3.xc1.q)=0 v(xmacro.xrow3.xc1.qb)={vdd} v(xmacro.xrow3.xc2.q)={vdd} v(xmacro.xrow3.xc2.qb)=0 v(xmacro.xrow3.xc3.q)=0 v(xmacro.xrow3.xc3.qb)={vdd} v(xmacro.xrow3.xc4.q)={vdd} v(xmacro.xrow3.xc4.qb)=0 v(xmacro.xrow3.xc5.q)=0 v(xmacro.xrow3.xc5.qb)={vdd} v(xmacro.xrow3.xc6.q)={vdd} v(xmacro.xrow3.xc6.qb)=0 v(xmacro.xrow3.xc7.q)=0 v(xmacro.xrow3.xc7.qb)={vdd} v(xmacro.xrow3.xc8.q)={vdd} v(xmacro.xrow3.xc8.qb)=0 v(xmacro.xrow3.xc9.q)=0 v(xmacro.xrow3.xc9.qb)={vdd} v(xmacro.xrow3.xc10.q)={vdd} v(xmacro.xrow3.xc10.qb)=0 v(xmacro.xrow3.xc11.q)=0 v(xmacro.xrow3.xc11.qb)={vdd} v(xmacro.xrow3.xc12.q)={vdd} v(xmacro.xrow3.xc12.qb)=0 v(xmacro.xrow3.xc13.q)=0 v(xmacro.xrow3.xc13.qb)={vdd} v(xmacro.xrow3.xc14.q)={vdd} v(xmacro.xrow3.xc14.qb)=0 v(xmacro.xrow3.xc15.q)=0 v(xmacro.xrow3.xc15.qb)={vdd}
-.ic v(xmacro.xrow4.xc0.q)=0 v(xmacro.xrow4.xc0.qb)={vdd} v(xmacro.xrow4.xc1.q)={vdd} v(xmacro.xrow4.xc1.qb)=0 v(xmacro.xrow4.xc2.q)=0 v(xmacro.xrow4.xc2.qb)={vdd} v(xmacro.xrow4.xc3.q)={vdd} v(xmacro.xrow4.xc3.qb)=0 v(xmacro.xrow4.xc4.q)=0 v(xmacro.xrow4.xc4.qb)={vdd} v(xmacro.xrow4.xc5.q)={vdd} v(xmacro.xrow4.xc5.qb)=0 v(xmacro.xrow4.xc6.q)=0 v(xmacro.xrow4.xc6.qb)={vdd} v(xmacro.xrow4.xc7.q)={vdd} v(xmacro.xrow4.xc7.qb)=0 v(xmacro.xrow4.xc8.q)=0 v(xmacro.xrow4.xc8.qb)={vdd} v(xmacro.xrow4.xc9.q)={vdd} v(xmacro.xrow4.xc9.qb)=0 v(xmacro.xrow4.xc10.q)=0 v(xmacro.xrow4.xc10.qb)={vdd} v(xmacro.xrow4.xc11.q)={vdd} v(xmacro.xrow4.xc11.qb)=0 v(xmacro.xrow4.xc12.q)=0 v(xmacro.xrow4.xc12.qb)={vdd} v(xmacro.xrow4.xc13.q)={vdd} v(xmacro.xrow4.xc13.qb)=0 v(xmacro.xrow4.xc14.q)=0 v(xmacro.xrow4.xc14.qb)={vdd} v(xmacro.xrow4.xc15.q)={vdd} v(xmacro.xrow4.xc15.qb)=0
-.ic v(xmacro.xrow5.xc0.q)={vdd} v(xmacro.xrow5.xc0.qb)=0 v(xmacro.xrow5.xc1.q)=0 v(xmacro.xrow5.xc1.qb)={vdd} v(xmacro.xrow5.xc2.q)={vdd} v(xmacro.xrow5.xc2.qb)=0 v(xmacro.xrow5.xc3.q)=0 v(xmacro.xrow5.xc3.qb)={vdd} v(xmacro.xrow5.xc4.q)={vdd} v(xmacro.xrow5.xc4.qb)=0 v(xmacro.xrow5.xc5.q)=0 v(xmacro.xrow5.xc5.qb)={vdd} v(xmacro.xrow5.xc6.q)={vdd} v(xmacro.xrow5.xc6.qb)=0 v(xmacro.xrow5.xc7.q)=0 v(xmacro.xrow5.xc7.qb)={vdd} v(xmacro.xrow5.xc8.q)={vdd} v(xmacro.xrow5.xc8.qb)=0 v(xmacro.xrow5.xc9.q)=0 v(xmacro.xrow5.xc9.qb)={vdd} v(xmacro.xrow5.xc10.q)={vdd} v(xmacro.xrow5.xc10.qb)=0 v(xmacro.xrow5.xc11.q)=0 v(xmacro.xrow5.xc11.qb)={vdd} v(xmacro.xrow5.xc12.q)={vdd} v(xmacro.xrow5.xc12.qb)=0 v(xmacro.xrow5.xc13.q)=0 v(xmacro.xrow5.xc13.qb)={vdd} v(xmacro.xrow5.xc14.q)={vdd} v(xmacro.xrow5.xc14.qb)=0 v(xmacro.xrow5.xc15.q)=0 v(xmacro.xrow5.xc15.qb)={vdd}
-.ic v(xmacro.xrow6.xc0.q)=0 v(xmacro.xrow6.xc0.qb)={vdd} v(xmacro.xrow6.xc1.q)={vdd} v(xmacro.xrow6.xc1.qb)=0 v(xmacro.xrow6.xc2.q)=0 v(xmacro.xrow6.xc2.qb)={vdd} v(xmacro.xrow6.xc3.q)={vdd} v(xmacro.xrow6.xc3.qb)=0 v(xmacro.xrow6.xc4.q)=0 v(xmacro.xrow6.xc4.qb)={vdd} v(xmacro.xrow6.xc5.q)={vdd} v(xmacro.xrow6.xc5.qb)=0 v(xmacro.xrow6.xc6.q)=0 v(xmacro.xrow6.xc6.qb)={vdd} v(xmacro.xrow6.xc7.q)={vdd} v(xmacro.xrow6.xc7.qb)=0 v(xmacro.xrow6.xc8.q)=0 v(xmacro.xrow6.xc8.qb)={vdd} v(xmacro.xrow6.xc9.q)={vdd} v(xmacro.xrow6.xc9.qb)=0 v(xmacro.xrow6.xc10.q)=0 v(xmacro.xrow6.xc10.qb)={vdd} v(xmacro.xrow6.xc11.q)={vdd} v(xmacro.xrow6.xc11.qb)=0 v(xmacro.xrow6.xc12.q)=0 v(xmacro.xrow6.xc12.qb)={vdd} v(xmacro.xrow6.xc13.q)={vdd} v(xmacro.xrow6.xc13.qb)=0 v(xmacro.xrow6.xc14.q)=0 v(xmacro.xrow6.xc14.qb)={vdd} v(xmacro.xrow6.xc15.q)={vdd} v(xmacro.xrow6.xc15.qb)=0
-.ic v(xmacro.xrow7.xc0.q)={vdd} v(xmacro.xrow7.xc0.qb)=0 v(xmacro.xrow7.xc1.q)=0 v(xmacro.xrow7.xc1.qb)={vdd} v(xmacro.xrow7.xc2.q)={vdd} v(xmacro.xrow7.xc2.qb)=0 v(xmacro.xrow7.xc3.q)=0 v(xmacro.xrow7.xc3.qb)={vdd} v(xmacro.xrow7.xc4.q)={vdd} v(xmacro.xrow7.xc4.qb)=0 v(xmacro.xrow7.xc5.q)=0 v(xmacro.xrow7.xc5.qb)={vdd} v(xmacro.xrow7.xc6.q)={vdd} v(xmacro.xrow7.xc6.qb)=0 v(xmacro.xrow7.xc7.q)=0 v(xmacro.xrow7.xc7.qb)={vdd} v(xmacro.xrow7.xc8.q)={vdd} v(xmacro.xrow7.xc8.qb)=0 v(xmacro.xrow7.xc9.q)=0 v(xmacro.xrow7.xc9.qb)={vdd} v(xmacro.xrow7.xc10.q)={vdd} v(xmacro.xrow7.xc10.qb)=0 v(xmacro.xrow7.xc11.q)=0 v(xmacro.xrow7.xc11.qb)={vdd} v(xmacro.xrow7.xc12.q)={vdd} v(xmacro.xrow7.xc12.qb)=0 v(xmacro.xrow7.xc13.q)=0 v(xmacro.xrow7.xc13.qb)={vdd} v(xmacro.xrow7.xc14.q)={vdd} v(xmacro.xrow7.xc14.qb)=0 v(xmacro.xrow7.xc15.q)=0 v(xmacro.xrow7.xc15.qb)={vdd}
-.ic v(xmacro.xrow8.xc0.q)=0 v(xmacro.xrow8.xc0.qb)={vdd} v(xmacro.xrow8.xc1.q)={vdd} v(xmacro.xrow8.xc1.qb)=0 v(xmacro.xrow8.xc2.q)=0 v(xmacro.xrow8.xc2.qb)={vdd} v(xmacro.xrow8.xc3.q)={vdd} v(xmacro.xrow8.xc3.qb)=0 v(xmacro.xrow8.xc4.q)=0 v(xmacro.xrow8.xc4.qb)={vdd} v(xmacro.xrow8.xc5.q)={vdd} v(xmacro.xrow8.xc5.qb)=0 v(xmacro.xrow8.xc6.q)=0 v(xmacro.xrow8.xc6.qb)={vdd} v(xmacro.xrow8.xc7.q)={vdd} v(xmacro.xrow8.xc7.qb)=0 v(xmacro.xrow8.xc8.q)=0 v(xmacro.xrow8.xc8.qb)={vdd} v(xmacro.xrow8.xc9.q)={vdd} v(xmacro.xrow8.xc9.qb)=0 v(xmacro.xrow8.xc10.q)=0 v(xmacro.xrow8.xc10.qb)={vdd} v(xmacro.xrow8.xc11.q)={vdd} v(xmacro.xrow8.xc11.qb)=0 v(xmacro.xrow8.xc12.q)=0 v(xmacro.xrow8.xc12.qb)={vdd} v(xmacro.xrow8.xc13.q)={vdd} v(xmacro.xrow8.xc13.qb)=0 v(xmacro.xrow8.xc14.q)=0 v(xmacro.xrow8.xc14.qb)={vdd} v(xmacro.xrow8.xc15.q)={vdd} v(xmacro.xrow8.xc15.qb)=0
-.ic v(xmacro.xrow9.xc0.q)={vdd} v(xmacro.xrow9.xc0.qb)=0 v(xmacro.xrow9.xc1.q)=0 v(xmacro.xrow9.xc1.qb)={vdd} v(xmacro.xrow9.xc2.q)={vdd} v(xmacro.xrow9.xc2.qb)=0 v(xmacro.xrow9.xc3.q)=0 v(xmacro.xrow9.xc3.qb)={vdd} v(xmacro.xrow9.xc4.q)={vdd} v(xmacro.xrow9.xc4.qb)=0 v(xmacro.xrow9.xc5.q)=0 v(xmacro.xrow9.xc5.qb)={vdd} v(xmacro.xrow9.xc6.q)={vdd} v(xmacro.xrow9.xc6.qb)=0 v(xmacro.xrow9.xc7.q)=0 v(xmacro.xrow9.xc7.qb)={vdd} v(xmacro.xrow9.xc8.q)={vdd} v(xmacro.xrow9.xc8.qb)=0 v(xmacro.xrow9.xc9.q)=0 v(xmacro.xrow9.xc9.qb)={vdd} v(xmacro.xrow9.xc10.q)={vdd} v(xmacro.xrow9.xc10.qb)=0 v(xmacro.xrow9.xc11.q)=0 v(xmacro.xrow9.xc11.qb)={vdd} v(xmacro.xrow9.xc12.q)={vdd} v(xmacro.xrow9.xc12.qb)=0 v(xmacro.xrow9.xc13.q)=0 v(xmacro.xrow9.xc13.qb)={vdd} v(xmacro.xrow9.xc14.q)={vdd} v(xmacro.xrow9.xc14.qb)=0 v(xmacro.xrow9.xc15.q)=0 v(xmacro.xrow9.xc15.qb)={vdd}
-.ic v(xmacro.xrow10.xc0.q)=0 v(xmacro.xrow10.xc0.qb)={vdd} v(xmacro.xrow10.xc1.q)={vdd} v(xmacro.xrow10.xc1.qb)=0 v(xmacro.xrow10.xc2.q)=0 v(xmacro.xrow10.xc2.qb)={vdd} v(xmacro.xrow10.xc3.q)={vdd} v(xmacro.xrow10.xc3.qb)=0 v(xmacro.xrow10.xc4.q)=0 v(xmacro.xrow10.xc4.qb)={vdd} v(xmacro.xrow10.xc5.q)={vdd} v(xmacro.xrow10.xc5.qb)=0 v(xmacro.xrow10.xc6.q)=0 v(xmacro.xrow10.xc6.qb)={vdd} v(xmacro.xrow10.xc7.q)={vdd} v(xmacro.xrow10.xc7.qb)=0 v(xmacro.xrow10.xc8.q)=0 v(xmacro.xrow10.xc8.qb)={vdd} v(xmacro.xrow10.xc9.q)={vdd} v(xmacro.xrow10.xc9.qb)=0 v(xmacro.xrow10.xc10.q)=0 v(xmacro.xrow10.xc10.qb)={vdd} v(xmacro.xrow10.xc11.q)={vdd} v(xmacro.xrow10.xc11.qb)=0 v(xmacro.xrow10.xc12.q)=0 v(xmacro.xrow10.xc12.qb)={vdd} v(xmacro.xrow10.xc13.q)={vdd} v(xmacro.xrow10.xc13.qb)=0 v(xmacro.xrow10.xc14.q)=0 v(xmacro.xrow10.xc14.qb)={vdd} v(xmacro.xrow10.xc15.q)={vdd} v(xmacro.xrow10.xc15.qb)=0
-.ic v(xmacro.xrow11.xc0.q)={vdd} v(xmacro.xrow11.xc0.qb)=0 v(xmacro.xrow11.xc1.q)=0 v(xmacro.xrow11.xc1.qb)={vdd} v(xmacro.xrow11.xc2.q)={vdd} v(xmacro.xrow11.xc2.qb)=0 v(xmacro.xrow11.xc3.q)=0 v(xmacro.xrow11.xc3.qb)={vdd} v(xmacro.xrow11.xc4.q)={vdd} v(xmacro.xrow11.xc4.qb)=0 v(xmacro.xrow11.xc5.q)=0 v(xmacro.xrow11.xc5.qb)={vdd} v(xmacro.xrow11.xc6.q)={vdd} v(xmacro.xrow11.xc6.qb)=0 v(xmacro.xrow11.xc7.q)=0 v(xmacro.xrow11.xc7.qb)={vdd} v(xmacro.xrow11.xc8.q)={vdd} v(xmacro.xrow11.xc8.qb)=0 v(xmacro.xrow11.xc9.q)=0 v(xmacro.xrow11.xc9.qb)={vdd} v(xmacro.xrow11.xc10.q)={vdd} v(xmacro.xrow11.xc10.qb)=0 v(xmacro.xrow11.xc11.q)=0 v(xmacro.xrow11.xc11.qb)={vdd} v(xmacro.xrow11.xc12.q)={vdd} v(xmacro.xrow11.xc12.qb)=0 v(xmacro.xrow11.xc13.q)=0 v(xmacro.xrow11.xc13.qb)={vdd} v(xmacro.xrow11.xc14.q)={vdd} v(xmacro.xrow11.xc14.qb)=0 v(xmacro.xrow11.xc15.q)=0 v(xmacro.xrow11.xc15.qb)={vdd}
-.ic v(xmacro.xrow12.xc0.q)=0 v(xmacro.xrow12.xc0.qb)={vdd} v(xmacro.xrow12.xc1.q)={vdd} v(xmacro.xrow12.xc1.qb)=0 v(xmacro.xrow12.xc2.q)=0 v(xmacro.xrow12.xc2.qb)={vdd} v(xmacro.xrow12.xc3.q)={vdd} v(xmacro.xrow12.xc3.qb)=0 v(xmacro.xrow12.xc4.q)=0 v(xmacro.xrow12.xc4.qb)={vdd} v(xmacro.xrow12.xc5.q)={vdd} v(xmacro.xrow12.xc5.qb)=0 v(xmacro.xrow12.xc6.q)=0 v(xmacro.xrow12.xc6.qb)={vdd} v(xmacro.xrow12.xc7.q)={vdd} v(xmacro.xrow12.xc7.qb)=0 v(xmacro.xrow12.xc8.q)=0 v(xmacro.xrow12.xc8.qb)={vdd} v(xmacro.xrow12.xc9.q)={vdd} v(xmacro.xrow12.xc9.qb)=0 v(xmacro.xrow12.xc10.q)=0 v(xmacro.xrow12.xc10.qb)={vdd} v(xmacro.xrow12.xc11.q)={vdd} v(xmacro.xrow12.xc11.qb)=0 v(xmacro.xrow12.xc12.q)=0 v(xmacro.xrow12.xc12.qb)={vdd} v(xmacro.xrow12.xc13.q)={vdd} v(xmacro.xrow12.xc13.qb)=0 v(xmacro.xrow12.xc14.q)=0 v(xmacro.xrow12.xc14.qb)={vdd} v(xmacro.xrow12.xc15.q)={vdd} v(xmacro.xrow12.xc15.qb)=0
-.ic v(xmacro.xrow13.xc0.q)={vdd} v(xmacro.xrow13.xc0.qb)=0 v(xmacro.xrow13.xc1.q)=0 v(xmacro.xrow13.xc1.qb)={vdd} v(xmacro.xrow13.xc2.q)={vdd} v(xmacro.xrow13.xc2.qb)=0 v(xmacro.xrow13.xc3.q)=0 v(xmacro.xrow13.xc3.qb)={vdd} v(xmacro.xrow13.xc4.q)={vdd} v(xmacro.xrow13.xc4.qb)=0 v(xmacro.xrow13.xc5.q)=0 v(xmacro.xrow13.xc5.qb)={vdd} v(xmacro.xrow13.xc6.q)={vdd} v(xmacro.xrow13.xc6.qb)=0 v(xmacro.xrow13.xc7.q)=0 v(xmacro.xrow13.xc7.qb)={vdd} v(xmacro.xrow13.xc8.q)={vdd} v(xmacro.xrow13.xc8.qb)=0 v(xmacro.xrow13.xc9.q)=0 v(xmacro.xrow13.xc9.qb)={vdd} v(xmacro.xrow13.xc10.q)={vdd} v(xmacro.xrow13.xc10.qb)=0 v(xmacro.xrow13.xc11.q)=0 v(xmacro.xrow13.xc11.qb)={vdd} v(xmacro.xrow13.xc12.q)={vdd} v(xmacro.xrow13.xc12.qb)=0 v(xmacro.xrow13.xc13.q)=0 v(xmacro.xrow13.xc13.qb)={vdd} v(xmacro.xrow13.xc14.q)={vdd} v(xmacro.xrow13.xc14.qb)=0 v(xmacro.xrow13.xc15.q)=0 v(xmacro.xrow13.xc15.qb)={vdd}
-.ic v(xmacro.xrow14.xc0.q)=0 v(xmacro.xrow14.xc0.qb)={vdd} v(xmacro.xrow14.xc1.q)={vdd} v(xmacro.xrow14.xc1.qb)=0 v(xmacro.xrow14.xc2.q)=0 v(xmacro.xrow14.xc2.qb)={vdd} v(xmacro.xrow14.xc3.q)={vdd} v(xmacro.xrow14.xc3.qb)=0 v(xmacro.xrow14.xc4.q)=0 v(xmacro.xrow14.xc4.qb)={vdd} v(xmacro.xrow14.xc5.q)={vdd} v(xmacro.xrow14.xc5.qb)=0 v(xmacro.xrow14.xc6.q)=0 v(xmacro.xrow14.xc6.qb)={vdd} v(xmacro.xrow14.xc7.q)={vdd} v(xmacro.xrow14.xc7.qb)=0 v(xmacro.xrow14.xc8.q)=0 v(xmacro.xrow14.xc8.qb)={vdd} v(xmacro.xrow14.xc9.q)={vdd} v(xmacro.xrow14.xc9.qb)=0 v(xmacro.xrow14.xc10.q)=0 v(xmacro.xrow14.xc10.qb)={vdd} v(xmacro.xrow14.xc11.q)={vdd} v(xmacro.xrow14.xc11.qb)=0 v(xmacro.xrow14.xc12.q)=0 v(xmacro.xrow14.xc12.qb)={vdd} v(xmacro.xrow14.xc13.q)={vdd} v(xmacro.xrow14.xc13.qb)=0 v(xmacro.xrow14.xc14.q)=0 v(xmacro.xrow14.xc14.qb)={vdd} v(xmacro.xrow14.xc15.q)={vdd} v(xmacro.xrow14.xc15.qb)=0
-.ic v(xmacro.xrow15.xc0.q)={vdd} v(xmacro.xrow15.xc0.qb)=0 v(xmacro.xrow15.xc1.q)=0 v(xmacro.xrow15.xc1.qb)={vdd} v(xmacro.xrow15.xc2.q)={vdd} v(xmacro.xrow15.xc2.qb)=0 v(xmacro.xrow15.xc3.q)=0 v(xmacro.xrow15.xc3.qb)={vdd} v(xmacro.xrow15.xc4.q)={vdd} v(xmacro.xrow15.xc4.qb)=0 v(xmacro.xrow15.xc5.q)=0 v(xmacro.xrow15.xc5.qb)={vdd} v(xmacro.xrow15.xc6.q)={vdd} v(xmacro.xrow15.xc6.qb)=0 v(xmacro.xrow15.xc7.q)=0 v(xmacro.xrow15.xc7.qb)={vdd} v(xmacro.xrow15.xc8.q)={vdd} v(xmacro.xrow15.xc8.qb)=0 v(xmacro.xrow15.xc9.q)=0 v(xmacro.xrow15.xc9.qb)={vdd} v(xmacro.xrow15.xc10.q)={vdd} v(xmacro.xrow15.xc10.qb)=0 v(xmacro.xrow15.xc11.q)=0 v(xmacro.xrow15.xc11.qb)={vdd} v(xmacro.xrow15.xc12.q)={vdd} v(xmacro.xrow15.xc12.qb)=0 v(xmacro.xrow15.xc13.q)=0 v(xmacro.xrow15.xc13.qb)={vdd} v(xmacro.xrow15.xc14.q)={vdd} v(xmacro.xrow15.xc14.qb)=0 v(xmacro.xrow15.xc15.q)=0 v(xmacro.xrow15.xc15.qb)={vdd}
+.ic v(xmacro.xrow0.xc0_q)=0 v(xmacro.xrow0.xc0_qb)={vdd} v(xmacro.xrow0.xc1_q)={vdd} v(xmacro.xrow0.xc1_qb)=0 v(xmacro.xrow0.xc2_q)=0 v(xmacro.xrow0.xc2_qb)={vdd} v(xmacro.xrow0.xc3_q)={vdd} v(xmacro.xrow0.xc3_qb)=0 v(xmacro.xrow0.xc4_q)=0 v(xmacro.xrow0.xc4_qb)={vdd} v(xmacro.xrow0.xc5_q)={vdd} v(xmacro.xrow0.xc5_qb)=0 v(xmacro.xrow0.xc6_q)=0 v(xmacro.xrow0.xc6_qb)={vdd} v(xmacro.xrow0.xc7_q)={vdd} v(xmacro.xrow0.xc7_qb)=0 v(xmacro.xrow0.xc8_q)=0 v(xmacro.xrow0.xc8_qb)={vdd} v(xmacro.xrow0.xc9_q)={vdd} v(xmacro.xrow0.xc9_qb)=0 v(xmacro.xrow0.xc10_q)=0 v(xmacro.xrow0.xc10_qb)={vdd} v(xmacro.xrow0.xc11_q)={vdd} v(xmacro.xrow0.xc11_qb)=0 v(xmacro.xrow0.xc12_q)=0 v(xmacro.xrow0.xc12_qb)={vdd} v(xmacro.xrow0.xc13_q)={vdd} v(xmacro.xrow0.xc13_qb)=0 v(xmacro.xrow0.xc14_q)=0 v(xmacro.xrow0.xc14_qb)={vdd} v(xmacro.xrow0.xc15_q)={vdd} v(xmacro.xrow0.xc15_qb)=0
+.ic v(xmacro.xrow1.xc0_q)={vdd} v(xmacro.xrow1.xc0_qb)=0 v(xmacro.xrow1.xc1_q)=0 v(xmacro.xrow1.xc1_qb)={vdd} v(xmacro.xrow1.xc2_q)={vdd} v(xmacro.xrow1.xc2_qb)=0 v(xmacro.xrow1.xc3_q)=0 v(xmacro.xrow1.xc3_qb)={vdd} v(xmacro.xrow1.xc4_q)={vdd} v(xmacro.xrow1.xc4_qb)=0 v(xmacro.xrow1.xc5_q)=0 v(xmacro.xrow1.xc5_qb)={vdd} v(xmacro.xrow1.xc6_q)={vdd} v(xmacro.xrow1.xc6_qb)=0 v(xmacro.xrow1.xc7_q)=0 v(xmacro.xrow1.xc7_qb)={vdd} v(xmacro.xrow1.xc8_q)={vdd} v(xmacro.xrow1.xc8_qb)=0 v(xmacro.xrow1.xc9_q)=0 v(xmacro.xrow1.xc9_qb)={vdd} v(xmacro.xrow1.xc10_q)={vdd} v(xmacro.xrow1.xc10_qb)=0 v(xmacro.xrow1.xc11_q)=0 v(xmacro.xrow1.xc11_qb)={vdd} v(xmacro.xrow1.xc12_q)={vdd} v(xmacro.xrow1.xc12_qb)=0 v(xmacro.xrow1.xc13_q)=0 v(xmacro.xrow1.xc13_qb)={vdd} v(xmacro.xrow1.xc14_q)={vdd} v(xmacro.xrow1.xc14_qb)=0 v(xmacro.xrow1.xc15_q)=0 v(xmacro.xrow1.xc15_qb)={vdd}
+.ic v(xmacro.xrow2.xc0_q)=0 v(xmacro.xrow2.xc0_qb)={vdd} v(xmacro.xrow2.xc1_q)={vdd} v(xmacro.xrow2.xc1_qb)=0 v(xmacro.xrow2.xc2_q)=0 v(xmacro.xrow2.xc2_qb)={vdd} v(xmacro.xrow2.xc3_q)={vdd} v(xmacro.xrow2.xc3_qb)=0 v(xmacro.xrow2.xc4_q)=0 v(xmacro.xrow2.xc4_qb)={vdd} v(xmacro.xrow2.xc5_q)={vdd} v(xmacro.xrow2.xc5_qb)=0 v(xmacro.xrow2.xc6_q)=0 v(xmacro.xrow2.xc6_qb)={vdd} v(xmacro.xrow2.xc7_q)={vdd} v(xmacro.xrow2.xc7_qb)=0 v(xmacro.xrow2.xc8_q)=0 v(xmacro.xrow2.xc8_qb)={vdd} v(xmacro.xrow2.xc9_q)={vdd} v(xmacro.xrow2.xc9_qb)=0 v(xmacro.xrow2.xc10_q)=0 v(xmacro.xrow2.xc10_qb)={vdd} v(xmacro.xrow2.xc11_q)={vdd} v(xmacro.xrow2.xc11_qb)=0 v(xmacro.xrow2.xc12_q)=0 v(xmacro.xrow2.xc12_qb)={vdd} v(xmacro.xrow2.xc13_q)={vdd} v(xmacro.xrow2.xc13_qb)=0 v(xmacro.xrow2.xc14_q)=0 v(xmacro.xrow2.xc14_qb)={vdd} v(xmacro.xrow2.xc15_q)={vdd} v(xmacro.xrow2.xc15_qb)=0
+.ic v(xmacro.xrow3.xc0_q)={vdd} v(xmacro.xrow3.xc0_qb)=0 v(xmacro.xrow3.xc1_q)=0 v(xmacro.xrow3.xc1_qb)={vdd} v(xmacro.xrow3.xc2_q)={vdd} v(xmacro.xrow3.xc2_qb)=0 v(xmacro.xrow3.xc3_q)=0 v(xmacro.xrow3.xc3_qb)={vdd} v(xmacro.xrow3.xc4_q)={vdd} v(xmacro.xrow3.xc4_qb)=0 v(xmacro.xrow3.xc5_q)=0 v(xmacro.xrow3.xc5_qb)={vdd} v(xmacro.xrow3.xc6_q)={vdd} v(xmacro.xrow3.xc6_qb)=0 v(xmacro.xrow3.xc7_q)=0 v(xmacro.xrow3.xc7_qb)={vdd} v(xmacro.xrow3.xc8_q)={vdd} v(xmacro.xrow3.xc8_qb)=0 v(xmacro.xrow3.xc9_q)=0 v(xmacro.xrow3.xc9_qb)={vdd} v(xmacro.xrow3.xc10_q)={vdd} v(xmacro.xrow3.xc10_qb)=0 v(xmacro.xrow3.xc11_q)=0 v(xmacro.xrow3.xc11_qb)={vdd} v(xmacro.xrow3.xc12_q)={vdd} v(xmacro.xrow3.xc12_qb)=0 v(xmacro.xrow3.xc13_q)=0 v(xmacro.xrow3.xc13_qb)={vdd} v(xmacro.xrow3.xc14_q)={vdd} v(xmacro.xrow3.xc14_qb)=0 v(xmacro.xrow3.xc15_q)=0 v(xmacro.xrow3.xc15_qb)={vdd}
+.ic v(xmacro.xrow4.xc0_q)=0 v(xmacro.xrow4.xc0_qb)={vdd} v(xmacro.xrow4.xc1_q)={vdd} v(xmacro.xrow4.xc1_qb)=0 v(xmacro.xrow4.xc2_q)=0 v(xmacro.xrow4.xc2_qb)={vdd} v(xmacro.xrow4.xc3_q)={vdd} v(xmacro.xrow4.xc3_qb)=0 v(xmacro.xrow4.xc4_q)=0 v(xmacro.xrow4.xc4_qb)={vdd} v(xmacro.xrow4.xc5_q)={vdd} v(xmacro.xrow4.xc5_qb)=0 v(xmacro.xrow4.xc6_q)=0 v(xmacro.xrow4.xc6_qb)={vdd} v(xmacro.xrow4.xc7_q)={vdd} v(xmacro.xrow4.xc7_qb)=0 v(xmacro.xrow4.xc8_q)=0 v(xmacro.xrow4.xc8_qb)={vdd} v(xmacro.xrow4.xc9_q)={vdd} v(xmacro.xrow4.xc9_qb)=0 v(xmacro.xrow4.xc10_q)=0 v(xmacro.xrow4.xc10_qb)={vdd} v(xmacro.xrow4.xc11_q)={vdd} v(xmacro.xrow4.xc11_qb)=0 v(xmacro.xrow4.xc12_q)=0 v(xmacro.xrow4.xc12_qb)={vdd} v(xmacro.xrow4.xc13_q)={vdd} v(xmacro.xrow4.xc13_qb)=0 v(xmacro.xrow4.xc14_q)=0 v(xmacro.xrow4.xc14_qb)={vdd} v(xmacro.xrow4.xc15_q)={vdd} v(xmacro.xrow4.xc15_qb)=0
+.ic v(xmacro.xrow5.xc0_q)={vdd} v(xmacro.xrow5.xc0_qb)=0 v(xmacro.xrow5.xc1_q)=0 v(xmacro.xrow5.xc1_qb)={vdd} v(xmacro.xrow5.xc2_q)={vdd} v(xmacro.xrow5.xc2_qb)=0 v(xmacro.xrow5.xc3_q)=0 v(xmacro.xrow5.xc3_qb)={vdd} v(xmacro.xrow5.xc4_q)={vdd} v(xmacro.xrow5.xc4_qb)=0 v(xmacro.xrow5.xc5_q)=0 v(xmacro.xrow5.xc5_qb)={vdd} v(xmacro.xrow5.xc6_q)={vdd} v(xmacro.xrow5.xc6_qb)=0 v(xmacro.xrow5.xc7_q)=0 v(xmacro.xrow5.xc7_qb)={vdd} v(xmacro.xrow5.xc8_q)={vdd} v(xmacro.xrow5.xc8_qb)=0 v(xmacro.xrow5.xc9_q)=0 v(xmacro.xrow5.xc9_qb)={vdd} v(xmacro.xrow5.xc10_q)={vdd} v(xmacro.xrow5.xc10_qb)=0 v(xmacro.xrow5.xc11_q)=0 v(xmacro.xrow5.xc11_qb)={vdd} v(xmacro.xrow5.xc12_q)={vdd} v(xmacro.xrow5.xc12_qb)=0 v(xmacro.xrow5.xc13_q)=0 v(xmacro.xrow5.xc13_qb)={vdd} v(xmacro.xrow5.xc14_q)={vdd} v(xmacro.xrow5.xc14_qb)=0 v(xmacro.xrow5.xc15_q)=0 v(xmacro.xrow5.xc15_qb)={vdd}
+.ic v(xmacro.xrow6.xc0_q)=0 v(xmacro.xrow6.xc0_qb)={vdd} v(xmacro.xrow6.xc1_q)={vdd} v(xmacro.xrow6.xc1_qb)=0 v(xmacro.xrow6.xc2_q)=0 v(xmacro.xrow6.xc2_qb)={vdd} v(xmacro.xrow6.xc3_q)={vdd} v(xmacro.xrow6.xc3_qb)=0 v(xmacro.xrow6.xc4_q)=0 v(xmacro.xrow6.xc4_qb)={vdd} v(xmacro.xrow6.xc5_q)={vdd} v(xmacro.xrow6.xc5_qb)=0 v(xmacro.xrow6.xc6_q)=0 v(xmacro.xrow6.xc6_qb)={vdd} v(xmacro.xrow6.xc7_q)={vdd} v(xmacro.xrow6.xc7_qb)=0 v(xmacro.xrow6.xc8_q)=0 v(xmacro.xrow6.xc8_qb)={vdd} v(xmacro.xrow6.xc9_q)={vdd} v(xmacro.xrow6.xc9_qb)=0 v(xmacro.xrow6.xc10_q)=0 v(xmacro.xrow6.xc10_qb)={vdd} v(xmacro.xrow6.xc11_q)={vdd} v(xmacro.xrow6.xc11_qb)=0 v(xmacro.xrow6.xc12_q)=0 v(xmacro.xrow6.xc12_qb)={vdd} v(xmacro.xrow6.xc13_q)={vdd} v(xmacro.xrow6.xc13_qb)=0 v(xmacro.xrow6.xc14_q)=0 v(xmacro.xrow6.xc14_qb)={vdd} v(xmacro.xrow6.xc15_q)={vdd} v(xmacro.xrow6.xc15_qb)=0
+.ic v(xmacro.xrow7.xc0_q)={vdd} v(xmacro.xrow7.xc0_qb)=0 v(xmacro.xrow7.xc1_q)=0 v(xmacro.xrow7.xc1_qb)={vdd} v(xmacro.xrow7.xc2_q)={vdd} v(xmacro.xrow7.xc2_qb)=0 v(xmacro.xrow7.xc3_q)=0 v(xmacro.xrow7.xc3_qb)={vdd} v(xmacro.xrow7.xc4_q)={vdd} v(xmacro.xrow7.xc4_qb)=0 v(xmacro.xrow7.xc5_q)=0 v(xmacro.xrow7.xc5_qb)={vdd} v(xmacro.xrow7.xc6_q)={vdd} v(xmacro.xrow7.xc6_qb)=0 v(xmacro.xrow7.xc7_q)=0 v(xmacro.xrow7.xc7_qb)={vdd} v(xmacro.xrow7.xc8_q)={vdd} v(xmacro.xrow7.xc8_qb)=0 v(xmacro.xrow7.xc9_q)=0 v(xmacro.xrow7.xc9_qb)={vdd} v(xmacro.xrow7.xc10_q)={vdd} v(xmacro.xrow7.xc10_qb)=0 v(xmacro.xrow7.xc11_q)=0 v(xmacro.xrow7.xc11_qb)={vdd} v(xmacro.xrow7.xc12_q)={vdd} v(xmacro.xrow7.xc12_qb)=0 v(xmacro.xrow7.xc13_q)=0 v(xmacro.xrow7.xc13_qb)={vdd} v(xmacro.xrow7.xc14_q)={vdd} v(xmacro.xrow7.xc14_qb)=0 v(xmacro.xrow7.xc15_q)=0 v(xmacro.xrow7.xc15_qb)={vdd}
+.ic v(xmacro.xrow8.xc0_q)=0 v(xmacro.xrow8.xc0_qb)={vdd} v(xmacro.xrow8.xc1_q)={vdd} v(xmacro.xrow8.xc1_qb)=0 v(xmacro.xrow8.xc2_q)=0 v(xmacro.xrow8.xc2_qb)={vdd} v(xmacro.xrow8.xc3_q)={vdd} v(xmacro.xrow8.xc3_qb)=0 v(xmacro.xrow8.xc4_q)=0 v(xmacro.xrow8.xc4_qb)={vdd} v(xmacro.xrow8.xc5_q)={vdd} v(xmacro.xrow8.xc5_qb)=0 v(xmacro.xrow8.xc6_q)=0 v(xmacro.xrow8.xc6_qb)={vdd} v(xmacro.xrow8.xc7_q)={vdd} v(xmacro.xrow8.xc7_qb)=0 v(xmacro.xrow8.xc8_q)=0 v(xmacro.xrow8.xc8_qb)={vdd} v(xmacro.xrow8.xc9_q)={vdd} v(xmacro.xrow8.xc9_qb)=0 v(xmacro.xrow8.xc10_q)=0 v(xmacro.xrow8.xc10_qb)={vdd} v(xmacro.xrow8.xc11_q)={vdd} v(xmacro.xrow8.xc11_qb)=0 v(xmacro.xrow8.xc12_q)=0 v(xmacro.xrow8.xc12_qb)={vdd} v(xmacro.xrow8.xc13_q)={vdd} v(xmacro.xrow8.xc13_qb)=0 v(xmacro.xrow8.xc14_q)=0 v(xmacro.xrow8.xc14_qb)={vdd} v(xmacro.xrow8.xc15_q)={vdd} v(xmacro.xrow8.xc15_qb)=0
+.ic v(xmacro.xrow9.xc0_q)={vdd} v(xmacro.xrow9.xc0_qb)=0 v(xmacro.xrow9.xc1_q)=0 v(xmacro.xrow9.xc1_qb)={vdd} v(xmacro.xrow9.xc2_q)={vdd} v(xmacro.xrow9.xc2_qb)=0 v(xmacro.xrow9.xc3_q)=0 v(xmacro.xrow9.xc3_qb)={vdd} v(xmacro.xrow9.xc4_q)={vdd} v(xmacro.xrow9.xc4_qb)=0 v(xmacro.xrow9.xc5_q)=0 v(xmacro.xrow9.xc5_qb)={vdd} v(xmacro.xrow9.xc6_q)={vdd} v(xmacro.xrow9.xc6_qb)=0 v(xmacro.xrow9.xc7_q)=0 v(xmacro.xrow9.xc7_qb)={vdd} v(xmacro.xrow9.xc8_q)={vdd} v(xmacro.xrow9.xc8_qb)=0 v(xmacro.xrow9.xc9_q)=0 v(xmacro.xrow9.xc9_qb)={vdd} v(xmacro.xrow9.xc10_q)={vdd} v(xmacro.xrow9.xc10_qb)=0 v(xmacro.xrow9.xc11_q)=0 v(xmacro.xrow9.xc11_qb)={vdd} v(xmacro.xrow9.xc12_q)={vdd} v(xmacro.xrow9.xc12_qb)=0 v(xmacro.xrow9.xc13_q)=0 v(xmacro.xrow9.xc13_qb)={vdd} v(xmacro.xrow9.xc14_q)={vdd} v(xmacro.xrow9.xc14_qb)=0 v(xmacro.xrow9.xc15_q)=0 v(xmacro.xrow9.xc15_qb)={vdd}
+.ic v(xmacro.xrow10.xc0_q)=0 v(xmacro.xrow10.xc0_qb)={vdd} v(xmacro.xrow10.xc1_q)={vdd} v(xmacro.xrow10.xc1_qb)=0 v(xmacro.xrow10.xc2_q)=0 v(xmacro.xrow10.xc2_qb)={vdd} v(xmacro.xrow10.xc3_q)={vdd} v(xmacro.xrow10.xc3_qb)=0 v(xmacro.xrow10.xc4_q)=0 v(xmacro.xrow10.xc4_qb)={vdd} v(xmacro.xrow10.xc5_q)={vdd} v(xmacro.xrow10.xc5_qb)=0 v(xmacro.xrow10.xc6_q)=0 v(xmacro.xrow10.xc6_qb)={vdd} v(xmacro.xrow10.xc7_q)={vdd} v(xmacro.xrow10.xc7_qb)=0 v(xmacro.xrow10.xc8_q)=0 v(xmacro.xrow10.xc8_qb)={vdd} v(xmacro.xrow10.xc9_q)={vdd} v(xmacro.xrow10.xc9_qb)=0 v(xmacro.xrow10.xc10_q)=0 v(xmacro.xrow10.xc10_qb)={vdd} v(xmacro.xrow10.xc11_q)={vdd} v(xmacro.xrow10.xc11_qb)=0 v(xmacro.xrow10.xc12_q)=0 v(xmacro.xrow10.xc12_qb)={vdd} v(xmacro.xrow10.xc13_q)={vdd} v(xmacro.xrow10.xc13_qb)=0 v(xmacro.xrow10.xc14_q)=0 v(xmacro.xrow10.xc14_qb)={vdd} v(xmacro.xrow10.xc15_q)={vdd} v(xmacro.xrow10.xc15_qb)=0
+.ic v(xmacro.xrow11.xc0_q)={vdd} v(xmacro.xrow11.xc0_qb)=0 v(xmacro.xrow11.xc1_q)=0 v(xmacro.xrow11.xc1_qb)={vdd} v(xmacro.xrow11.xc2_q)={vdd} v(xmacro.xrow11.xc2_qb)=0 v(xmacro.xrow11.xc3_q)=0 v(xmacro.xrow11.xc3_qb)={vdd} v(xmacro.xrow11.xc4_q)={vdd} v(xmacro.xrow11.xc4_qb)=0 v(xmacro.xrow11.xc5_q)=0 v(xmacro.xrow11.xc5_qb)={vdd} v(xmacro.xrow11.xc6_q)={vdd} v(xmacro.xrow11.xc6_qb)=0 v(xmacro.xrow11.xc7_q)=0 v(xmacro.xrow11.xc7_qb)={vdd} v(xmacro.xrow11.xc8_q)={vdd} v(xmacro.xrow11.xc8_qb)=0 v(xmacro.xrow11.xc9_q)=0 v(xmacro.xrow11.xc9_qb)={vdd} v(xmacro.xrow11.xc10_q)={vdd} v(xmacro.xrow11.xc10_qb)=0 v(xmacro.xrow11.xc11_q)=0 v(xmacro.xrow11.xc11_qb)={vdd} v(xmacro.xrow11.xc12_q)={vdd} v(xmacro.xrow11.xc12_qb)=0 v(xmacro.xrow11.xc13_q)=0 v(xmacro.xrow11.xc13_qb)={vdd} v(xmacro.xrow11.xc14_q)={vdd} v(xmacro.xrow11.xc14_qb)=0 v(xmacro.xrow11.xc15_q)=0 v(xmacro.xrow11.xc15_qb)={vdd}
+.ic v(xmacro.xrow12.xc0_q)=0 v(xmacro.xrow12.xc0_qb)={vdd} v(xmacro.xrow12.xc1_q)={vdd} v(xmacro.xrow12.xc1_qb)=0 v(xmacro.xrow12.xc2_q)=0 v(xmacro.xrow12.xc2_qb)={vdd} v(xmacro.xrow12.xc3_q)={vdd} v(xmacro.xrow12.xc3_qb)=0 v(xmacro.xrow12.xc4_q)=0 v(xmacro.xrow12.xc4_qb)={vdd} v(xmacro.xrow12.xc5_q)={vdd} v(xmacro.xrow12.xc5_qb)=0 v(xmacro.xrow12.xc6_q)=0 v(xmacro.xrow12.xc6_qb)={vdd} v(xmacro.xrow12.xc7_q)={vdd} v(xmacro.xrow12.xc7_qb)=0 v(xmacro.xrow12.xc8_q)=0 v(xmacro.xrow12.xc8_qb)={vdd} v(xmacro.xrow12.xc9_q)={vdd} v(xmacro.xrow12.xc9_qb)=0 v(xmacro.xrow12.xc10_q)=0 v(xmacro.xrow12.xc10_qb)={vdd} v(xmacro.xrow12.xc11_q)={vdd} v(xmacro.xrow12.xc11_qb)=0 v(xmacro.xrow12.xc12_q)=0 v(xmacro.xrow12.xc12_qb)={vdd} v(xmacro.xrow12.xc13_q)={vdd} v(xmacro.xrow12.xc13_qb)=0 v(xmacro.xrow12.xc14_q)=0 v(xmacro.xrow12.xc14_qb)={vdd} v(xmacro.xrow12.xc15_q)={vdd} v(xmacro.xrow12.xc15_qb)=0
+.ic v(xmacro.xrow13.xc0_q)={vdd} v(xmacro.xrow13.xc0_qb)=0 v(xmacro.xrow13.xc1_q)=0 v(xmacro.xrow13.xc1_qb)={vdd} v(xmacro.xrow13.xc2_q)={vdd} v(xmacro.xrow13.xc2_qb)=0 v(xmacro.xrow13.xc3_q)=0 v(xmacro.xrow13.xc3_qb)={vdd} v(xmacro.xrow13.xc4_q)={vdd} v(xmacro.xrow13.xc4_qb)=0 v(xmacro.xrow13.xc5_q)=0 v(xmacro.xrow13.xc5_qb)={vdd} v(xmacro.xrow13.xc6_q)={vdd} v(xmacro.xrow13.xc6_qb)=0 v(xmacro.xrow13.xc7_q)=0 v(xmacro.xrow13.xc7_qb)={vdd} v(xmacro.xrow13.xc8_q)={vdd} v(xmacro.xrow13.xc8_qb)=0 v(xmacro.xrow13.xc9_q)=0 v(xmacro.xrow13.xc9_qb)={vdd} v(xmacro.xrow13.xc10_q)={vdd} v(xmacro.xrow13.xc10_qb)=0 v(xmacro.xrow13.xc11_q)=0 v(xmacro.xrow13.xc11_qb)={vdd} v(xmacro.xrow13.xc12_q)={vdd} v(xmacro.xrow13.xc12_qb)=0 v(xmacro.xrow13.xc13_q)=0 v(xmacro.xrow13.xc13_qb)={vdd} v(xmacro.xrow13.xc14_q)={vdd} v(xmacro.xrow13.xc14_qb)=0 v(xmacro.xrow13.xc15_q)=0 v(xmacro.xrow13.xc15_qb)={vdd}
+.ic v(xmacro.xrow14.xc0_q)=0 v(xmacro.xrow14.xc0_qb)={vdd} v(xmacro.xrow14.xc1_q)={vdd} v(xmacro.xrow14.xc1_qb)=0 v(xmacro.xrow14.xc2_q)=0 v(xmacro.xrow14.xc2_qb)={vdd} v(xmacro.xrow14.xc3_q)={vdd} v(xmacro.xrow14.xc3_qb)=0 v(xmacro.xrow14.xc4_q)=0 v(xmacro.xrow14.xc4_qb)={vdd} v(xmacro.xrow14.xc5_q)={vdd} v(xmacro.xrow14.xc5_qb)=0 v(xmacro.xrow14.xc6_q)=0 v(xmacro.xrow14.xc6_qb)={vdd} v(xmacro.xrow14.xc7_q)={vdd} v(xmacro.xrow14.xc7_qb)=0 v(xmacro.xrow14.xc8_q)=0 v(xmacro.xrow14.xc8_qb)={vdd} v(xmacro.xrow14.xc9_q)={vdd} v(xmacro.xrow14.xc9_qb)=0 v(xmacro.xrow14.xc10_q)=0 v(xmacro.xrow14.xc10_qb)={vdd} v(xmacro.xrow14.xc11_q)={vdd} v(xmacro.xrow14.xc11_qb)=0 v(xmacro.xrow14.xc12_q)=0 v(xmacro.xrow14.xc12_qb)={vdd} v(xmacro.xrow14.xc13_q)={vdd} v(xmacro.xrow14.xc13_qb)=0 v(xmacro.xrow14.xc14_q)=0 v(xmacro.xrow14.xc14_qb)={vdd} v(xmacro.xrow14.xc15_q)={vdd} v(xmacro.xrow14.xc15_qb)=0
+.ic v(xmacro.xrow15.xc0_q)={vdd} v(xmacro.xrow15.xc0_qb)=0 v(xmacro.xrow15.xc1_q)=0 v(xmacro.xrow15.xc1_qb)={vdd} v(xmacro.xrow15.xc2_q)={vdd} v(xmacro.xrow15.xc2_qb)=0 v(xmacro.xrow15.xc3_q)=0 v(xmacro.xrow15.xc3_qb)={vdd} v(xmacro.xrow15.xc4_q)={vdd} v(xmacro.xrow15.xc4_qb)=0 v(xmacro.xrow15.xc5_q)=0 v(xmacro.xrow15.xc5_qb)={vdd} v(xmacro.xrow15.xc6_q)={vdd} v(xmacro.xrow15.xc6_qb)=0 v(xmacro.xrow15.xc7_q)=0 v(xmacro.xrow15.xc7_qb)={vdd} v(xmacro.xrow15.xc8_q)={vdd} v(xmacro.xrow15.xc8_qb)=0 v(xmacro.xrow15.xc9_q)=0 v(xmacro.xrow15.xc9_qb)={vdd} v(xmacro.xrow15.xc10_q)={vdd} v(xmacro.xrow15.xc10_qb)=0 v(xmacro.xrow15.xc11_q)=0 v(xmacro.xrow15.xc11_qb)={vdd} v(xmacro.xrow15.xc12_q)={vdd} v(xmacro.xrow15.xc12_qb)=0 v(xmacro.xrow15.xc13_q)=0 v(xmacro.xrow15.xc13_qb)={vdd} v(xmacro.xrow15.xc14_q)={vdd} v(xmacro.xrow15.xc14_qb)=0 v(xmacro.xrow15.xc15_q)=0 v(xmacro.xrow15.xc15_qb)={vdd}
 
 .control
 save v(vdd) v(vpb) v(vnb) i(vdd) i(vpb) i(vnb) v(clk)

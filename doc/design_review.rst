@@ -176,6 +176,60 @@ recorded.
        and it is set or reset only while both sae and pre_n are high.
      - test that runs the calibrated read slice with wlen held low and requires cal_fail high
 
+Corner review
+-------------
+
+The corners were run on the slices and the macro with the row extracted, and each case below was
+traced in the waveforms of the run named before it was recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering run and state
+   * - R21
+     - The kit's tub junction cards put a few picohm of series resistance inside each junction, which
+       left an error of 2^-16 A in each junction's current, read as 51 uA of dormant leakage into
+       VNB, and stopped KLU at ss_cold and fs_cold.
+     - high
+     - The tub junctions use the kit's cards without rs (the resistance drops nothing at these
+       currents). Leakage reads 1.32 uA and every macro bench runs to its end.
+     - leakage and function benches at every corner
+   * - R22
+     - A write at ss_cold left both bitlines low, because wen rose 8 ns after wlen and the cell read
+       first, discharging the floating high bitline.
+     - high
+     - wen follows act, so the low bitline is down before the word line opens.
+     - sense_mismatch at ss_cold and sf_hot, function at every corner
+   * - R23
+     - sel took 8 ns to rise at ss_cold and act 3 ns, and the replica's select path was lighter than
+       a row's, so wlen rose before the row's wells had started to swing.
+     - high
+     - Stronger sel and act drivers; the replica select path has the row's gates and a copy of its
+       load.
+     - function bench (clk to wlen, wells_at_wlen), access bench at ss_cold
+   * - R24
+     - The replica amplifier resolved on sae during the trial's force and its result was taken when
+       the force ended; rbl also began each trial 10 to 15 mV low. Code 0 passed and data columns
+       were sensed before their bitlines moved.
+     - high
+     - The trial is armed by force_n as it was when sae rose, and the replica precharge is 12 um.
+     - sense_mismatch and function benches (kept code, replica_held)
+   * - R25
+     - With the row extracted, the p-well driver's shifter completes 2 to 4 ns after the n-well at
+       every corner, and wlen follows only the n-well detector, so the selected p-well is still near
+       VNB when the word line rises. Reads pass, because the replica cell sits in the same p-well and
+       calibration follows it, but every read starts with the cells' nfets body-biased.
+     - medium
+     - Not fixed in this cut. The shifter's fight between its pull-up and the series nmos with
+       vss - vnb of gate drive is the slow step; a p-well detector would cost about 3 ns of access at
+       ss_cold.
+     - project row wells_at_wlen (function bench), open
+
 Second review
 -------------
 

@@ -161,3 +161,47 @@ Kept code below its range at tt (three attempts)
    0.5 pF, and ss_cold code 1 at every load. The pass is set less by the replica swing than by the
    first code whose sae follows the release of the trial's forced fail at wlen, so more load moves it
    little. The kept_code_min row stays open with code 3.
+
+Tub junction current of 2^-16 A
+   The kit's pw2dn and ps2dn cards give rs as 900e-12 ohm per unit of area, which leaves a few picohm
+   and about 1e11 S inside each junction. Every tub junction then carried a KCL error of exactly
+   2^-16 A, with gear as well as with trapezoidal integration, so dormant leakage read 52.9 uA with
+   51.3 uA into VNB, and KLU stopped at a tub junction at ss_cold and fs_cold. A lone junction at
+   ff_hot read 2.7 fA once rs was removed. The tub junctions now use the kit's cards without rs
+   (spice/lamwell_tub.sp), leakage reads 1.32 uA, the function bench runs to its end at every corner
+   and took 18 minutes at ss_cold against 60 before.
+
+Both bitlines low after a write at ss_cold
+   wen came from wlen through a 4 um pfet into 64 um of write-driver gates and reached 90% of VDD
+   8 ns after wlen, while the word line was up 1.4 ns after wlen. The cell read first and discharged
+   the floating high bitline, the write driver then pulled the other one, and both ended low, so the
+   cell was left near 0 V on both nodes. Half the bits of the sense slice failed at ss_cold and two
+   or three at sf_hot. wen now follows act through a 12 um pfet, so the low bitline is down before
+   the word line opens, and sf_hot reads without error.
+
+Row select took 8 ns at ss_cold
+   The decoder's sel inverter (2 um pfet) carries about 16 um of gates, 22 fF of extracted wire and
+   the word-line nand's Miller charge, and act rose over 3 ns into the doubled nand3 load. The wells
+   started to swing about 6 ns after the clock edge, after the replica, whose select path was a
+   lighter copy, had already raised wlen. The sel drivers are now 8 um pfets behind nand3s with
+   2.5 um stacks, the replica select path has the same gates and a copy of the row's load, and act
+   is driven by a 24 um pfet.
+
+Replica trial resolved during its force
+   The replica amplifier fired on sae and only its latch was held by the force, so a sae that came
+   before wlen resolved on whatever rbl had, and the result was taken as soon as the force ended.
+   rbl also started each trial 10 to 15 mV below rblb at ss_cold, because the 4 um precharge did not
+   restore the loaded bitline within the low phase. Code 0 passed, calibration kept code 1 at every
+   corner and data columns were sensed before their bitlines moved. A latch now arms the trial with
+   force_n as it was when sae rose, and the precharge is 12 um. Gating the amplifier itself with the
+   force made it sample at the force release instead, where at tt rbl had already fallen 30 mV, and
+   swapping the latch pair's widths turned its kick toward a pass; both were undone.
+
+Calibration logic on kit cells at ss_cold (three attempts)
+   At 0.95 V, 0 C and the ss corner the hd cells' high-threshold pfets are too weak for 20 MHz: a
+   dfxtp_1 takes 23 ns from clock to a rising output into 3 fF and does not capture a 0 within one
+   25 ns low phase. The FSM with the code changed at the falling edge keeps code 0 there (the old one
+   kept 15), a toggle flop on a divided clock missed every third cycle, and the same netlist with
+   pfet_01v8 in place of the high-threshold pfets calibrates (code 7, no late bit) but idles at
+   211 nA at ff_hot, ten times the calibration logic's leakage budget. The rows cal_transistor_code
+   and cal_transistor_settle stay open at ss_cold.
