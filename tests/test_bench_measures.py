@@ -44,7 +44,8 @@ def test_function_known_answer(tmp_path):
     assert figures["reads_checked"] == 32
     assert figures["code"] == 7
     assert figures["cal_fail"] == 0
-    assert figures["cal_cycles"] == 11
+    # trials from edge 3, so ready is counted at the edge after the passing trial, edge 10
+    assert figures["cal_cycles"] == 10
     assert figures["repq_held_errors"] == 0
     assert figures["well_error_mv"] == pytest.approx(10, abs=1)
     assert figures["sae_split_mv"] == pytest.approx(120, rel=0.05)
@@ -70,7 +71,7 @@ def test_function_calibration_fail(tmp_path):
     assert figures["repq_held_errors"] > 0
 
 
-@pytest.mark.parametrize("first_pass, code, cycles", [(2, 3, 7), (9, 10, 14)])
+@pytest.mark.parametrize("first_pass, code, cycles", [(2, 3, 6), (9, 10, 13)])
 def test_function_kept_code(tmp_path, first_pass, code, cycles):
     result, figures = run_bench(tmp_path, "function", first_pass=first_pass)
     assert figures["code"] == code
