@@ -205,3 +205,14 @@ Calibration logic on kit cells at ss_cold (three attempts)
    pfet_01v8 in place of the high-threshold pfets calibrates (code 7, no late bit) but idles at
    211 nA at ff_hot, ten times the calibration logic's leakage budget. The rows cal_transistor_code
    and cal_transistor_settle stay open at ss_cold.
+
+Slow p-well on the drawn row
+   Alone, with sel stepped through 2 kohm, the schematic row settles its p-well 0.93 ns after sel at
+   tt and 2.28 ns at ss_cold, and the extracted row 2.24 and 5.38 ns (n-well 1.26 and 2.29 ns). The
+   drawn p-well driver carries 23 fF of wire on gatevss, which crosses from the vnb tub to the row
+   tub, and 8 to 10 fF on each shifter node. A 6 um gatevss buffer, 2 um pull-downs to vnb and a
+   6 um shifter pull-up brought the extracted figures to 1.96 and 4.33 ns only, still behind the
+   n-well that wlen follows, and the wider devices broke the row's DRC, so they were taken back. In
+   the macro the selected p-well is still near VNB when wlen rises at every corner (wells_at_wlen
+   about 500 mV), and at ss_cold calibration keeps code 8, sae comes as clk falls and most reads
+   fail. The row stays open under wells_at_wlen and function at ss_cold.
