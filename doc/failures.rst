@@ -214,5 +214,5 @@ Slow p-well on the drawn row
    6 um shifter pull-up brought the extracted figures to 1.96 and 4.33 ns only, still behind the
    n-well that wlen follows, and the wider devices broke the row's DRC, so they were taken back. In
    the macro the selected p-well is still near VNB when wlen rises at every corner (wells_at_wlen
-   about 500 mV), and at ss_cold calibration keeps code 8, sae comes as clk falls and most reads
-   fail. The row stays open under wells_at_wlen and function at ss_cold.
+   about 500 mV), and at ss_cold calibration keeps code 8, the narrowest sae is 0.23 ns wide and
+   369 bits fail. The row stays open under wells_at_wlen and function at ss_cold.
