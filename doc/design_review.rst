@@ -234,8 +234,8 @@ Second review
 -------------
 
 Two further cases came from reading the plan against the specification. S1 has since been simulated
-and holds; S2 has no bench yet, although the delay line is now starved by lvt nfets like the cell
-read path.
+and holds except at ss_cold; S2 has no bench yet, although the delay line is now starved by lvt nfets
+like the cell read path.
 
 .. list-table::
    :header-rows: 1
@@ -253,9 +253,10 @@ read path.
        delay line.
      - high
      - Calibration must also run at 20 MHz on the synthesised netlist as transistors at every corner,
-       with the code settled before wlen. The case holds: on the kit cells the code was still moving
-       4 ns after an edge at tt, and at ss_cold the logic kept code 15 instead of 7 (cal_cells bench,
-       schematic). Other cells are still to be chosen.
+       with the code settled before wlen. The code now changes at the falling edge and holds at tt,
+       ff_hot, fs_cold and sf_hot (code 7, no late bit, cal_cells bench). At ss_cold a kit flip-flop
+       takes 23 ns from clock to output and the logic keeps code 0; three attempts are in the failure
+       notes.
      - project rows cal_transistor_code and cal_transistor_settle (cal_cells bench, every corner), open
    * - S2
      - The code is calibrated once, but supply and temperature may move from 0.95 V, 0 C to 1.1 V,
@@ -296,9 +297,21 @@ These changes were made during the first cut. None of them has had an independen
        pfet_01v8 logic is several times slower than an lvt bitline at 1.0 V. Entering at the selected
        pair keeps the fixed part to one pair and the driver.
      - delay_line bench (delay_step_min, delay_step_max), function and sense benches
-   * - The replica bitline carries about 0.5 pF of nfet gate on each side and its precharge is 4 um.
-     - It moves the first passing trial later than the start of the word line.
+   * - The replica bitline carries about 0.5 pF of nfet gate on each side, its precharge is 12 um,
+       and a trial counts only if its sae rose after the force ended.
+     - It moves the first passing trial later than the start of the word line, and R24.
      - function and sense benches
+   * - The row core is drawn by layout/lamwell_row.py, and every bench simulates its extraction. The
+       replica well load and the tub junctions follow the drawing.
+     - The specification sets access with the row extracted.
+     - signoff/lamwell_row.toml (DRC, LVS, wl_wiring), every macro and slice bench
+   * - wen follows act, and the tub junctions use the kit's cards without rs.
+     - R22 and R21.
+     - sense and leakage benches
+   * - The calibration logic changes code, cal_active and its flags at the falling edge and samples
+       rep_q at the rising edge, one trial behind, so a pass leaves the first passing code plus one.
+     - S1: the code settles in the low phase, before the read that uses it.
+     - cal_cells bench, function bench
    * - The input latches close on the clk pin and a short inverter off it, and the read ends on sae
        through a hold stage with a long nfet.
      - R12 and R13.
