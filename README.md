@@ -139,9 +139,9 @@ build/gds/lamwell_row.gds). Its 16 cells and the replica cell sit in mirrored pa
 n-well tub, with a dummy cell at each end, n-well and p-well taps in every pair, and word lines
 and wells in metal 1 across the array and bitlines in metal 2. The p-well driver's shifter and vnb
 switch sit in a separate tub whose isolated p-well is at VNB, the n-well driver's pmos in an n-well
-at VPB, and the vdd switch, vss switch and word-line pull-up in the row tub. The row measures
-147.9 um by 11.9 um (1696 um2 of drawn area as signoff reports it), of which the drivers take about
-94 um. signoff/lamwell_row.toml checks it with Magic DRC (zero errors), netgen LVS against
+at VPB, and the vdd switch, vss switch and word-line pull-up in the row tub. The row is 11.91 um
+high and 142.4 um long (lamwell_row.area_um2 = 1696.2 in the signoff run), and the drivers take about
+94 um of that length. signoff/lamwell_row.toml checks it with Magic DRC (zero errors), netgen LVS against
 spice/lamwell_row.sp (match) and the extracted word-line wire (24.9 fF against a 30 fF bound). Every
 bench of signoff/lamwell.toml simulates the row from its capacitance-only extraction, so the other
 rows of the macro load the bitlines with their extracted wiring too.
