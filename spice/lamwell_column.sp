@@ -8,7 +8,8 @@ xeq bl pre_n blb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * write driver, wen next to the bitline so a read sees the same junction on both sides
 * 2 um stacks pull a bitline through the slow nfet of fs_cold
 xdin0 din_b din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdin1 din_b din vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* din settles in the precharge phase, so its pull-up is long for a held 1
+xdin1 din_b din vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwr0 bl wen wr0 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwd0 wr0 din_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwr1 blb wen wr1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,10 +28,12 @@ xsp1 sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.
 xfoot tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense node inverters, threshold below mid-supply at every corner since the pfet is the weaker device
+* Both pfets are off with vdd across them in standby, so they are 0.17 long, which cuts their ff_hot
+* leakage about tenfold. A 0.15 pfet leaks about 5 nA/um there.
 xin0 ns s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xip0 ns s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xip0 ns s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.17 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xin1 nsb sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xip1 nsb sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xip1 nsb sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.17 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * set and reset only while sae is high
 xsetn0 set_n nsb set_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -43,16 +46,19 @@ xrstp0 rst_n ns vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xrstp1 rst_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * set-reset latch, q is the read bit, wide pfets for the rising edges at ss_cold
+* One set or reset pfet is off in standby, so those are 0.16 long. The feedback pfets only hold a
+* state and are long and narrow, which also lets the set and reset edges flip the latch sooner.
 xqn0 q set_n q_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqn1 q_x qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqp0 q set_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqp1 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xqp0 q set_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.16 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xqp1 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqbn0 qb rst_n qb_x vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xqbn1 qb_x q vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqbp0 qb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqbp1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xqbp0 qb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.16 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xqbp1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output driver, 20 fF
+* 7/0.165 pull-up: a held 0 on dout leaked 18 nA through the 6/0.15 one at ff_hot
 xon dout qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xop dout qb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xop dout qb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.165 ad=2.03 as=2.03 pd=14.58 ps=14.58
 .ends lamwell_column
