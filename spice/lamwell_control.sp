@@ -72,16 +72,16 @@ xwt2n wtm wt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0630 as=0.1218 
 * ended the access about 4 ns later at ss_cold.
 xds2 dsw dsr dset vdd vss lamwell_nand2 wp=2.0
 xdl0 clkb dqn dq vdd vss lamwell_nor2
-xdl1 dset dq dqn vdd vss lamwell_nor2 wn=0.84
+xdl1 dset dq dqn vdd vss lamwell_nor2 wn=1.5
 
 * act, high from the clock edge until the access is done
 * clk drives the nand's top device directly, so act follows the pin by one nfet and one pfet edge
 * act carries 16 decoder nand3 inputs and took 3 ns to rise at ss_cold at wp = 10
 * act, rsel, wlen, rd_start, wen and pre_n sit low in standby, so their pull-ups are 0.17 long and
 * leak about a fortieth of a 0.15 one at ff_hot. They are widened to keep their ss_cold edges, and
-* the stages ahead of them have wider nfets for the larger gates.
-xact0 clk dqn actn vdd vss lamwell_nand2 wn=14 wp=12
-xact1 actn act vdd vss lamwell_inv wn=6.0 wp=100 pl=0.17
+* the gates that drive them are wider too, so the access also ends on time at ss_cold.
+xact0 clk dqn actn vdd vss lamwell_nand2 wn=16 wp=16
+xact1 actn act vdd vss lamwell_inv wn=9.0 wp=120 pl=0.17
 
 * replica well driver, same select path and well load as one row
 xrs0 act vdd vdd rseln vdd vss lamwell_nand3 wn=6.0 wp=1.68
@@ -122,14 +122,14 @@ xwl3 wlz wlen vdd vss lamwell_inv wn=5.0 wp=46 pl=0.17
 * The line starts with act, not wlen, so its fixed part runs while the wells swing. At 1.0 V the
 * pfet_01v8 logic of the line is several times slower than an lvt bitline, and started at wlen even
 * code 0 fired sae after the bitline had fully discharged. The replica read sets the code.
-xrd0 act weln rdx vdd vss lamwell_nand2 wn=2.0 wp=1.68
-xrd1 rdx rd_start vdd vss lamwell_inv wn=2.5 wp=9.2 pl=0.17
+xrd0 act weln rdx vdd vss lamwell_nand2 wn=2.0 wp=5.0
+xrd1 rdx rd_start vdd vss lamwell_inv wn=3.0 wp=9.2 pl=0.17
 
 * column enables
 * wen follows act, not wlen, so the low bitline of a write is down before the word line opens.
 * A cell that reads first discharges the floating high bitline as well, and at ss_cold both
 * sides ended low with wen started at wlen, even at this size.
-xwe0 act wel wenx vdd vss lamwell_nand2 wn=4.6 wp=1.68
+xwe0 act wel wenx vdd vss lamwell_nand2 wn=4.6 wp=3.5
 xwe1 wenx wen vdd vss lamwell_inv wn=4.0 wp=28 pl=0.17
 xpr0 clk pren0 vdd vss lamwell_inv wn=2.3 wp=4.0
 xpr1 pren0 pre_n vdd vss lamwell_inv wn=4.0 wp=14 pl=0.17
