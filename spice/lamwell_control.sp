@@ -107,22 +107,23 @@ xnd0 vdd rnw nwx vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.12
 * pull-down only during an access
 xnd1 nwx act vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ratioed stage, the nfet wins while nwx is above about 0.4 V
-* the 2.8/0.17 pull-up matches the ss_cold drive of a 0.84/0.15 one, so the ratio holds there
+* The pull-up stays 0.15 and leaks about 4 nA at ff_hot. A 2.8/0.17 one, matched at ss_cold,
+* won the ratio sooner at tt and let wlen rise with the replica n-well 57 mV short of vdd.
 xnd2 nwok nwx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnd3 nwok actn vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.17 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xnd3 nwok actn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * word-line enable
 * A pull-up at l = 0.3 held wlen back by about 10 ns at ss_cold, so these stay at 0.17.
 xwl0 act nwok wlx vdd vss lamwell_nand2 wn=1.5 wp=2.0
-xwl1 wlx wly vdd vss lamwell_inv wn=0.42 wp=2.9 pl=0.17
+xwl1 wlx wly vdd vss lamwell_inv wn=0.42 wp=3.2 pl=0.17
 xwl2 wly wlz vdd vss lamwell_inv wn=2.4 wp=6.0
-xwl3 wlz wlen vdd vss lamwell_inv wn=5.0 wp=46 pl=0.17
+xwl3 wlz wlen vdd vss lamwell_inv wn=5.0 wp=50 pl=0.17
 
 * delay-line start, reads only
 * The line starts with act, not wlen, so its fixed part runs while the wells swing. At 1.0 V the
 * pfet_01v8 logic of the line is several times slower than an lvt bitline, and started at wlen even
 * code 0 fired sae after the bitline had fully discharged. The replica read sets the code.
-xrd0 act weln rdx vdd vss lamwell_nand2 wn=2.0 wp=5.0
+xrd0 act weln rdx vdd vss lamwell_nand2 wn=2.0 wp=3.0
 xrd1 rdx rd_start vdd vss lamwell_inv wn=3.0 wp=9.2 pl=0.17
 
 * column enables
