@@ -43,7 +43,7 @@ xld15 d15 clk clkb dl15 vdd vss lamwell_latch
 * cannot turn an access in flight into the other kind.
 xcaln call caln vdd vss lamwell_inv
 xweg0 wel_raw caln weln vdd vss lamwell_nand2
-xweg1 weln wel vdd vss lamwell_inv pl=0.18
+xweg1 weln wel vdd vss lamwell_inv
 
 * read end
 * sae is taken at the far column and held off the done latch by one stage whose pull-down is a
@@ -67,25 +67,20 @@ xwt2s dsw vdd wtm vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.0 ad=0.1218 as=0.0630 p
 xwt2n wtm wt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
 
 * done latch, cleared while clk is low
-* dset is low in standby, so the nand's pfets leak about 8 nA each at ff_hot. They and the timer
-* starters xdd0 and xwt1 stay 0.15 long, because longer and wider ones loaded dsr and sd0 and
-* ended the access about 4 ns later at ss_cold.
+* the pfets that end an access are on while the clock is stopped, so they are wide at no leakage cost
 xds2 dsw dsr dset vdd vss lamwell_nand2 wp=2.0
 xdl0 clkb dqn dq vdd vss lamwell_nor2
-xdl1 dset dq dqn vdd vss lamwell_nor2 wn=1.5
+xdl1 dset dq dqn vdd vss lamwell_nor2
 
 * act, high from the clock edge until the access is done
 * clk drives the nand's top device directly, so act follows the pin by one nfet and one pfet edge
 * act carries 16 decoder nand3 inputs and took 3 ns to rise at ss_cold at wp = 10
-* act, rsel, wlen, rd_start, wen and pre_n sit low in standby, so their pull-ups are 0.17 long and
-* leak about a fortieth of a 0.15 one at ff_hot. They are widened to keep their ss_cold edges, and
-* the gates that drive them are wider too, so the access also ends on time at ss_cold.
-xact0 clk dqn actn vdd vss lamwell_nand2 wn=16 wp=16
-xact1 actn act vdd vss lamwell_inv wn=9.0 wp=120 pl=0.17
+xact0 clk dqn actn vdd vss lamwell_nand2 wn=4.0 wp=4.0
+xact1 actn act vdd vss lamwell_inv wn=4.0 wp=24.0
 
 * replica well driver, same select path and well load as one row
-xrs0 act vdd vdd rseln vdd vss lamwell_nand3 wn=6.0 wp=1.68
-xrs1 rseln rsel vdd vss lamwell_inv wn=3.0 wp=28 pl=0.17
+xrs0 act vdd vdd rseln vdd vss lamwell_nand3 wn=2.5 wp=1.68
+xrs1 rseln rsel vdd vss lamwell_inv wn=2.0 wp=8.0
 * the row's word-line nand input and the extracted sel wire
 xrsl0 vdd rsel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsl1 vss rsel vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -107,31 +102,29 @@ xnd0 vdd rnw nwx vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.12
 * pull-down only during an access
 xnd1 nwx act vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ratioed stage, the nfet wins while nwx is above about 0.4 V
-* The pull-up stays 0.15 and leaks about 4 nA at ff_hot. A 2.8/0.17 one, matched at ss_cold,
-* won the ratio sooner at tt and let wlen rise with the replica n-well 57 mV short of vdd.
 xnd2 nwok nwx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnd3 nwok actn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * word-line enable
-* A pull-up at l = 0.3 held wlen back by about 10 ns at ss_cold, so these stay at 0.17.
-xwl0 act nwok wlx vdd vss lamwell_nand2 wn=1.5 wp=2.0
-xwl1 wlx wly vdd vss lamwell_inv wn=0.42 wp=3.2 pl=0.17
-xwl2 wly wlz vdd vss lamwell_inv wn=2.4 wp=6.0
-xwl3 wlz wlen vdd vss lamwell_inv wn=5.0 wp=50 pl=0.17
+* No long pfet here, since one at l = 0.3 held wlen back by about 10 ns at ss_cold.
+xwl0 act nwok wlx vdd vss lamwell_nand2 wp=2.0
+xwl1 wlx wly vdd vss lamwell_inv wn=0.42 wp=1.26
+xwl2 wly wlz vdd vss lamwell_inv wn=1.0 wp=6.0
+xwl3 wlz wlen vdd vss lamwell_inv wn=4.0 wp=20.0
 
 * delay-line start, reads only
 * The line starts with act, not wlen, so its fixed part runs while the wells swing. At 1.0 V the
 * pfet_01v8 logic of the line is several times slower than an lvt bitline, and started at wlen even
 * code 0 fired sae after the bitline had fully discharged. The replica read sets the code.
-xrd0 act weln rdx vdd vss lamwell_nand2 wn=2.0 wp=3.0
-xrd1 rdx rd_start vdd vss lamwell_inv wn=3.0 wp=9.2 pl=0.17
+xrd0 act weln rdx vdd vss lamwell_nand2 wp=1.68
+xrd1 rdx rd_start vdd vss lamwell_inv wn=1.5 wp=4.0
 
 * column enables
 * wen follows act, not wlen, so the low bitline of a write is down before the word line opens.
 * A cell that reads first discharges the floating high bitline as well, and at ss_cold both
 * sides ended low with wen started at wlen, even at this size.
-xwe0 act wel wenx vdd vss lamwell_nand2 wn=4.6 wp=3.5
-xwe1 wenx wen vdd vss lamwell_inv wn=4.0 wp=28 pl=0.17
-xpr0 clk pren0 vdd vss lamwell_inv wn=2.3 wp=4.0
-xpr1 pren0 pre_n vdd vss lamwell_inv wn=4.0 wp=14 pl=0.17
+xwe0 act wel wenx vdd vss lamwell_nand2 wn=2.0 wp=1.68
+xwe1 wenx wen vdd vss lamwell_inv wn=3.0 wp=12.0
+xpr0 clk pren0 vdd vss lamwell_inv wn=1.0 wp=2.0
+xpr1 pren0 pre_n vdd vss lamwell_inv wn=3.0 wp=6.0
 .ends lamwell_control
