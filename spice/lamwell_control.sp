@@ -67,7 +67,7 @@ xwt2s dsw vdd wtm vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.0 ad=0.1218 as=0.0630 p
 xwt2n wtm wt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
 
 * done latch, cleared while clk is low
-* the pfets that end an access are on while the clock is stopped, so they are wide at no leakage cost
+* dset is low in standby, so the nand's pfets are off and leak about 8 nA each at ff_hot
 xds2 dsw dsr dset vdd vss lamwell_nand2 wp=2.0
 xdl0 clkb dqn dq vdd vss lamwell_nor2
 xdl1 dset dq dqn vdd vss lamwell_nor2
