@@ -125,8 +125,11 @@ recorded.
      - With the clock stopped, about 225 to 320 um of short pfet_01v8 in the periphery are off with
        VDD across them, and the leakage bench read 1.13 uA on VDD alone at ff_hot.
      - high
-     - Not fixed in this cut. Standby leakage is to be designed device by device in the periphery.
-     - leakage row at ff_hot, open
+     - Partly fixed. The decoder, data and replica columns, latches and delay line have longer
+       pull-ups where they are off in standby, and the leakage_blocks bench prints each block. The
+       control block keeps its short pull-ups, because longer ones made the sense slice at ss_cold
+       read 16 bit errors; it leaks about 284 nA of the 0.57 uA that is left.
+     - leakage and leakage_blocks at ff_hot, open
    * - R15
      - The access bench reused one bit's crossing time when the next bit's measure failed, so a single
        dead bit could pass.
@@ -229,6 +232,16 @@ traced in the waveforms of the run named before it was recorded.
        vss - vnb of gate drive is the slow step; a p-well detector would cost about 3 ns of access at
        ss_cold.
      - project row wells_at_wlen (function bench), open
+   * - R26
+     - The periphery's hundredth node, vnb, was read by ngspice as a parameter expression, because
+       the bench header defines a .param of that name, so the replica p-well driver in the control
+       block sat on a floating node in every macro and slice run. Its gatevss rested between 0.5
+       and 0.9 V, the replica p-well stayed near 0 V between accesses and its buffers drew about
+       130 nA at ff_hot.
+     - high
+     - The periphery takes its supplies first; a test checks that no instance line puts a supply
+       past its 99th node.
+     - tests/test_instance_nodes.py, leakage at ff_hot, sense at tt and ss_cold
 
 Second review
 -------------

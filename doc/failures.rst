@@ -216,3 +216,21 @@ Slow p-well on the drawn row
    the macro the selected p-well is still near VNB when wlen rises at every corner (wells_at_wlen
    about 500 mV), and at ss_cold calibration keeps code 8, the narrowest sae is 0.23 ns wide and
    369 bits fail. The row stays open under wells_at_wlen and function at ss_cold.
+
+Replica p-well driver on a floating node
+   The periphery's last port, vnb, was its hundredth node. ngspice reads a node past the 99th of an
+   instance line as a parameter expression when a .param has its name, and signoff's header defines
+   vnb, so the control block's replica p-well driver hung on a node named {vnb}. Its gatevss sat
+   between 0.5 and 0.9 V and the replica p-well near 0 V between accesses (function bench at tt,
+   waveforms read). The periphery now takes its supplies first. Leakage at ff_hot fell from 2.00 to
+   1.88 uA with that alone (signoff sim leakage, extracted row), and the sense slice still reads
+   without error at tt (code 4, clk to dout 6.04 ns) and ss_cold (code 3, 16.90 ns).
+
+Control block pull-ups and the ss_cold read
+   With the act, replica select, wlen, rd_start, wen and pre_n drivers on 0.17 pull-ups, widened to
+   keep their ss_cold rising edges, the control block's standby leakage fell from 482 to 76 nA and
+   the macro's to 0.36 uA, but the sense slice at ss_cold read 16 bit errors with sae 2.4 ns later,
+   and the falls after an access came 1.5 to 2.5 ns later. The rest of that change, on the decoder,
+   columns, latches, replica column and delay line, reads without error there (code 3, clk to dout
+   18.6 ns), so the control block was put back and the macro reads 0.57 uA at ff_hot.
+
