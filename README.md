@@ -37,86 +37,86 @@ pfet_01v8 logic at 1.0 V is several times slower than an lvt cell discharging a 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice (no row is drawn yet), taken from
-the complete `signoff run signoff/lamwell.toml` of this cut, run on 8 cores (the in-session run whose
-bench times are given under Speed), unless the source says otherwise. A row marked open is on
-signoff/pending with its reason.
+Every figure below comes from the complete in-session `signoff run -j 6 signoff/lamwell.toml` of this
+cut on 8 cores, in which the periphery is simulated from its schematic and every row from the
+extraction of the drawn row core. A row marked open is on signoff/pending with its reason.
 
 | row | limit | figures by corner | state |
 |---|---|---|---|
 | function_typical (bit errors at 20 MHz) | 0 | 0 at tt, 32 words read | met |
-| function (every corner) | 0 | 0 at tt and sf_hot; no figure at ss_cold and fs_cold, where the transient stopped at a tub diode with KLU (at 750 ns and 18 ns); ff_hot stopped by its time-out | open |
-| function_reads | at least 32 | 32 at tt and sf_hot | open (as function) |
-| calibration_cycles | at most 24 | 7 at tt, 9 at sf_hot | open (as function) |
-| calibration_pass | 0 | 0 at tt and sf_hot | open (as function) |
-| kept_code_min, kept_code_max (project) | 4 to 11 at tt | 3 at tt (5 at sf_hot) | open: below the range after three attempts (failure notes) |
-| replica_held (project) | 0 | 0 at tt and sf_hot | open (as function) |
-| wells_at_wlen (project) | at most 50 mV | 38.1 mV at tt, 3.6 mV at sf_hot | open (as function) |
-| sae_split (project) | at least 50 mV | 797 mV at tt, 847 mV at sf_hot (the data bitline is nearly discharged at sae) | open (as function) |
-| sae_width_macro (project) | at least 3.63 ns | 6.80 ns at tt, 7.25 ns at sf_hot | open (as function) |
+| function (every corner) | 0 | 0 at tt, ff_hot, fs_cold and sf_hot; 488 at ss_cold | open |
+| function_reads | at least 32 | 32 at every corner but ss_cold (1) | open |
+| calibration_cycles | at most 24 | 8 at tt and ff_hot, 10 at ss_cold and sf_hot, 7 at fs_cold | met |
+| calibration_pass | 0 | 0 at every corner | met |
+| kept_code_min, kept_code_max (project) | 4 to 11 at tt | 5 at tt (7 at ss_cold and sf_hot, 5 at ff_hot, 4 at fs_cold) | met |
+| replica_held (project) | 0 | 0 at every corner but ss_cold (7) | open |
+| wells_at_wlen (project) | at most 50 mV | 497 at tt, 500 at ss_cold, 489 at ff_hot, 500 at fs_cold, 30 at sf_hot (design review R25) | open |
+| sae_split (project) | at least 50 mV | 489 at tt, 666 at ss_cold, 431 at ff_hot, 359 at fs_cold, 555 at sf_hot | met |
+| sae_width_macro (project) | at least 3.63 ns | 8.43 at tt, 16.36 at ss_cold, 3.99 at ff_hot, 14.27 at fs_cold, 9.14 at sf_hot | met |
 | disturb | 0 | 0 at every corner | met |
-| sense_mismatch, 4 samples | 0 | 0 at tt, ff_hot and fs_cold; 2 to 3 at sf_hot; 6 to 9 at ss_cold (one sample each at ff_hot and sf_hot stopped by its time-out) | open |
-| access | at most 20 ns (stretch 10) | no figure: the ss_cold transient stopped at a tub diode with KLU at 750 ns; the sense slice reads in 15.3 to 16.2 ns at ss_cold | open |
-| leakage | at most 0.5 uA | 52.9 uA at ff_hot: VDD 1.59, VPB 0.005, VNB 51.3, logic 0.001 | open |
+| sense_mismatch, 4 samples | 0 | 0 at every sample and corner but ss_cold sample 3 (27) | open |
+| access | at most 20 ns (stretch 10) | no figure at ss_cold: dout crosses half 24.7 ns after clk and the read is wrong | open |
+| leakage | at most 0.5 uA | 0.573 at ff_hot: VDD 0.549, VPB 0.006, VNB 0.017, logic 0.002 | open |
 | leakage_ratio | at least 3 | 4.55 at ff_hot | met |
 | read_snm, 30 samples | at least 60 mV | worst 132.5 at tt, 138.1 at ss_cold, 133.8 at ff_hot, 166.5 at fs_cold, 62.9 at sf_hot | met |
-| read_energy | at most 6 pJ | no figure: the bench stalls at its start | open |
+| read_energy | at most 6 pJ | 4.78 at tt | met |
 | bitline_speedup (stretch) | at least 1.5 | 1.16 at tt, 1.19 at ss_cold, 1.11 at ff_hot, 1.37 at fs_cold, 1.15 at sf_hot | unmet, stretch |
-| stress | at most 1.8 V | 1.717 at tt, 1.750 at ss_cold, 1.747 at sf_hot; ff_hot and fs_cold stopped by their 15-minute time-out, ff_hot also when run alone (1.884 V at ff_hot in an earlier run of the bench before the control and delay-line changes) | open |
-| startup | 0 | 16 at tt, ss_cold and sf_hot (every p-well rises 0.40 to 0.50 V while VDD is still 0) | open |
-| delay_step_min, delay_step_max (project) | 0.5 to 1.5 | 0.92 to 1.02 over every corner | met |
-| latch_hold (project) | at most 0.6 ns | -0.1 at tt, -0.4 at ss_cold, 0.0 at ff_hot, -0.5 at fs_cold, -0.1 at sf_hot | met |
-| sae_width (project, control bench) | at least 3.63 ns | 7.74 at tt, 3.61 at ff_hot, 13.7 at fs_cold, 8.30 at sf_hot; no figure at ss_cold, where no read ends before clk falls | open |
-| act_to_wlen (project) | at most 4.2 ns | 2.10 at tt, 1.00 at ff_hot, 3.17 at fs_cold, 3.10 at sf_hot; no figure at ss_cold (about 5.8 ns in its waveforms) | open |
-| cal_transistor_code (project) | 0 | 0 at tt, ff_hot, fs_cold, sf_hot; 8 at ss_cold (code 15 kept instead of 7) | open |
-| cal_transistor_settle (project) | 0 | 7 at tt, ss_cold and sf_hot, 11 at fs_cold, 0 at ff_hot | open |
+| stress | at most 1.8 V | 1.729 at tt, 1.835 at ss_cold, 1.822 at ff_hot, 1.784 at fs_cold, 1.777 at sf_hot | open |
+| startup | 0 | 16 at every corner (every p-well rises 0.40 to 0.50 V while VDD is still 0) | open |
+| delay_step_min, delay_step_max (project) | 0.5 to 1.5 | 0.96 to 1.05 over every corner | met |
+| latch_hold (project) | at most 0.6 ns | -0.2 at tt, -0.5 at ss_cold, 0.0 at ff_hot, -0.6 at fs_cold, -0.1 at sf_hot | met |
+| sae_width, act_to_wlen (project, control bench) | at least 3.63 ns, at most 4.2 ns | no figure at ss_cold, where three writes and one read of the bench do not end within the clock's high phase; met at the other corners | open |
+| cal_transistor_code (project) | 0 | 0 at tt, ff_hot, fs_cold, sf_hot; 7 at ss_cold (code 0 kept instead of 7) | open |
+| cal_transistor_settle (project) | 0 | 0 at every corner but ss_cold (1) | open |
 | model_access, logic_bench, logic_reset, flow_* | | not built | open |
 
+The leakage bench of the same run reads 0.573 uA at ff_hot. The leakage_blocks bench (`signoff sim
+signoff/lamwell.toml leakage_blocks --corner ff_hot`, same netlists) splits it as control 284 nA,
+delay line 124, the 16 data columns 66, decoder 43, rows 30, replica column 8 and calibration logic
+2 nA.
+
+Access path of word 1's read in the function bench (same run):
+
+| step | tt | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|
+| clk to wlen | 2.84 ns | 1.35 ns | 4.02 ns | 4.21 ns |
+| wlen to sae | 2.46 ns | 1.02 ns | 2.65 ns | 4.49 ns |
+| sae to dout | 1.74 ns | 0.66 ns | 2.13 ns | 2.92 ns |
+| clk to dout | 7.04 ns | 3.02 ns | 8.80 ns | 11.62 ns |
+
+The calibrated read slice (sense bench, 4 mismatch samples a corner) reads in 6.1 to 6.5 ns at tt,
+18.6 to 19.0 ns at ss_cold where it reads right, 2.8 to 3.0 ns at ff_hot, 10.0 to 13.6 ns at fs_cold
+and 7.6 to 8.0 ns at sf_hot.
+
 The calibrated read below is the sense slice at tt (doc/read_tt.png, made by scripts/plot_read.py
-from a `signoff sim` run of the sense bench). The delay line starts with act, the replica trial is
-held at fail until wlen rises, and sae fires 4.4 ns after the clock edge, when bl0 has already fallen
-to ground and the loaded replica bitline has moved by a few tens of millivolts.
+from a `signoff sim` run of the sense bench of an earlier cut, with the schematic row).
 
 ![calibrated read at tt](doc/read_tt.png)
-
-Access path of word 1's read in the function bench (schematic):
-
-| step | tt | sf_hot |
-|---|---|---|
-| clk to wlen | 2.71 ns | 3.77 ns |
-| wlen to sae | 1.65 ns | 1.76 ns |
-| sae to dout | 1.59 ns | 1.84 ns |
-| clk to dout | 5.95 ns | 7.37 ns |
 
 ## Speed
 
 The macro benches and the slices use KLU with device bypass and rshunt = 1e10 (benches/lamwell_solver.inc).
 On the calibrated read slice at tt, the same deck with the default solver and with these options
 kept code 3 and 0 bit errors, and clk to sae was 4.360 and 4.358 ns and clk to dout 5.852 and
-5.853 ns (signoff sim sense at tt, run beside the sign-off run: 6.1 minutes against 5.0). KLU with
-rshunt = 1e12 stalled in the supply ramp, and with rshunt = 1e10 it still stops at a tub diode in the
-function bench at ss_cold and fs_cold and in the access bench at ss_cold.
+5.853 ns (measured on an earlier cut). A whole-macro run holds about 3 GB with the extracted row, so
+CI runs one sign-off job per 3.5 GB of memory (6 jobs on this machine's 23 GB).
 
-The in-session sign-off run on 8 cores took 80 minutes of wall time and 445 minutes of CPU time,
-against the CI budget of 200 core-minutes, which is missed. Its bench times, from scripts/bench_times.py
-(which counts a run stopped by its time-out only up to its log's last write, so the function bench at
-ff_hot and the energy bench read short):
+The in-session sign-off run took 58.6 minutes of wall time and 350 minutes of CPU time, against the
+CI budget of 200 core-minutes, which is missed. Its bench times, from scripts/bench_times.py:
 
 | bench | runs | minutes | longest |
 |---|---|---|---|
-| function | 5 | 110.2 (ff_hot stopped at its 80-minute limit, not counted in full) | 59.5 (tt) |
-| sense | 20 | 109.3 | 10.5 |
-| disturb | 5 | 67.6 | 21.0 |
-| access | 1 | 16.4 | 16.4 |
-| delay_line | 5 | 14.7 | 3.1 |
-| stress | 5 | 10.0 | 3.7 (two stopped at 15 minutes) |
-| snm | 150 | 7.1 | 0.1 |
-| energy | 1 | 6.7 (stopped at 10 minutes) | 6.7 |
-| cal_cells, control, leakage, array_leakage, bitline | 17 | 9.0 | 1.5 |
+| function | 5 | 154.9 | 33.3 |
+| sense | 20 | 85.9 | 4.9 |
+| disturb | 5 | 40.0 | 9.2 |
+| stress | 5 | 15.3 | 3.4 |
+| delay_line | 5 | 14.1 | 3.2 |
+| access | 1 | 13.9 | 13.9 |
+| snm | 150 | 8.9 | 0.1 |
+| energy | 1 | 7.3 | 7.3 |
+| cal_cells, control, leakage, array_leakage, bitline | 17 | 9.5 | 1.8 |
 
-The function bench took 33 minutes at sf_hot and 60 at tt with seven other simulations on the
-machine, against 20 minutes planned, and its limit is now 95 minutes. CI prints every bench's time
-and their sum at its end.
+CI prints every bench's time and their sum at its end.
 
 ## Commands
 
