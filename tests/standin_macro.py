@@ -15,6 +15,7 @@ EDGE = 0.1  # ns, every edge of the stand-in
 
 # timing of every access, ns after its clock edge
 WELL_START, WELL_END, WLEN_RISE, SAE_RISE, SAE_FALL, DOUT_AT, WLEN_FALL = 2.0, 4.0, 5.0, 8.0, 12.0, 10.0, 14.0
+ACT_RISE, SEL_RISE, ACT_FALL, PRE_RISE, PRE_FALL = 0.5, 1.0, 13.0, 0.3, 26.0
 REPLICA_CLEAR, REPLICA_SET = 2.0, 8.5
 WELL_RESIDUAL = 0.010  # V from the rail at the rise of wlen
 SPLIT_NEAR, SPLIT_FAR = 0.150, 0.120  # V at the rise of sae
@@ -42,11 +43,12 @@ class Wave:
         return " ".join(f"{time * NS:.6g} {level:.6g}" for time, level in self.points)
 
 
-def standin(bench, first_pass=6, cal_fail=False, drop=(), slow_bit=None):
+def standin(bench, first_pass=6, cal_fail=False, drop=(), slow_bit=None, late_end=None):
     """Return the text of an include that replaces benches/lamwell_macro_tb.inc.
 
-    drop leaves nets out of the stand-in, and slow_bit = (bit, extra_ns, value) delays that
-    bit of dout when it takes that value."""
+    drop leaves nets out of the stand-in, slow_bit = (bit, extra_ns, value) delays that
+    bit of dout when it takes that value, and late_end = {operation: ns} moves the fall of
+    wlen of those operations of the bench to that time after their edge."""
     make_ops, first_edge, _ = vectors.BENCHES[bench]
     ops = make_ops()
     last_edge = first_edge + len(ops) - 1
@@ -54,7 +56,8 @@ def standin(bench, first_pass=6, cal_fail=False, drop=(), slow_bit=None):
     edge_ns = lambda edge: vectors.CLOCK_START_NS + edge * vectors.PERIOD_NS
 
     waves = {name: Wave(0.0) for name in ["ready", "cal_fail", "rep_q", "code0", "code1", "code2", "code3",
-                                          "wlen", "sae"] + [f"dout{bit}" for bit in range(16)]}
+                                          "wlen", "sae", "act", "pre_n"] + [f"dout{bit}" for bit in range(16)]
+             + [f"sel{row}" for row in range(16)]}
     for bus in ("bl0", "blb0", "bl15", "blb15"):
         waves[bus] = Wave(VDD)
     for row in range(16):
@@ -71,6 +74,8 @@ def standin(bench, first_pass=6, cal_fail=False, drop=(), slow_bit=None):
     for edge in range(clock_edges):
         at = edge_ns(edge)
         trial = edge - vectors.FIRST_TRIAL_EDGE
+        waves["pre_n"].set(at + PRE_RISE, VDD)
+        waves["pre_n"].set(at + PRE_FALL, 0.0)
         if edge == ready_edge:
             set_code(at + 0.4, min(trials, 15))
             waves["ready"].set(at + 0.5, VDD)
@@ -87,8 +92,13 @@ def standin(bench, first_pass=6, cal_fail=False, drop=(), slow_bit=None):
         waves[f"pw{word}"].ramp(at + WELL_START, at + WELL_END, -WELL_RESIDUAL)
         waves[f"nw{word}"].set(at + WLEN_FALL + 1, VPB)
         waves[f"pw{word}"].set(at + WLEN_FALL + 1, VNB)
+        wlen_fall = (late_end or {}).get(edge - first_edge, WLEN_FALL) if edge >= first_edge else WLEN_FALL
+        waves["act"].set(at + ACT_RISE, VDD)
+        waves["act"].set(at + ACT_FALL, 0.0)
+        waves[f"sel{word}"].set(at + SEL_RISE, VDD)
+        waves[f"sel{word}"].set(at + ACT_FALL + 0.5, 0.0)
         waves["wlen"].set(at + WLEN_RISE, VDD)
-        waves["wlen"].set(at + WLEN_FALL, 0.0)
+        waves["wlen"].set(at + wlen_fall, 0.0)
         if kind == "w":
             memory[word] = data
             continue
@@ -111,15 +121,17 @@ def standin(bench, first_pass=6, cal_fail=False, drop=(), slow_bit=None):
 
     for name in drop:
         del waves[name]
-    sae = f"vsae sae vss pwl({waves['sae'].pwl()})" if "sae" in waves else "rsae sae vss 1k"
+    periphery = [f"v{name} {name} vss pwl({waves[name].pwl()})" if name in waves else f"r{name} {name} vss 1k"
+                 for name in ("sae", "act", "pre_n")]
     inner = [f"v{name} {name}_source vss pwl({waves[name].pwl()})" for name in waves
-             if name.startswith(("nw", "pw", "bl", "wlen"))]
-    inner += [f"r{name} {name}_source {name} 100" for name in waves if name.startswith(("nw", "pw", "bl", "wlen"))]
+             if name.startswith(("nw", "pw", "bl", "wlen", "sel"))]
+    inner += [f"r{name} {name}_source {name} 100" for name in waves
+              if name.startswith(("nw", "pw", "bl", "wlen", "sel"))]
     ports = ("clk a0 a1 a2 a3 we " + " ".join(f"d{bit}" for bit in range(16)) + " start code0 code1 code2 code3 "
              "cal_active rep_q " + " ".join(f"dout{bit}" for bit in range(16)) + " vdd vss vpb vnb")
     lines = [f".param vdd={VDD} vpb={VPB} vnb={VNB}",
              f".subckt lamwell_standin_periphery vss",
-             sae,
+             *periphery,
              ".ends lamwell_standin_periphery",
              f".subckt lamwell {ports}",
              "xper vss lamwell_standin_periphery", *inner]

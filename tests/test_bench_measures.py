@@ -54,6 +54,24 @@ def test_function_known_answer(tmp_path):
     assert figures["clk_to_wlen_ns"] == pytest.approx(5.0, abs=0.05)
     assert figures["wlen_to_sae_ns"] == pytest.approx(3.0, abs=0.05)
     assert figures["sae_to_dout_ns"] == pytest.approx(2.0, abs=0.1)
+    # steps of word 1's read: the n-well passes vdd + 50 mV after the p-well passes -50 mV, and the
+    # far column, with the smaller split, reaches 100 mV last
+    assert figures["clk_to_act_ns"] == pytest.approx(0.50, abs=0.02)
+    assert figures["act_to_sel_ns"] == pytest.approx(0.50, abs=0.02)
+    assert figures["sel_to_wells_ns"] == pytest.approx(2.814, abs=0.02)
+    assert figures["wells_to_wlen_ns"] == pytest.approx(1.186, abs=0.02)
+    assert figures["wlen_to_split_ns"] == pytest.approx(2.492, abs=0.02)
+    assert figures["split_to_sae_word1_ns"] == pytest.approx(0.508, abs=0.02)
+    assert figures["split_to_sae_ns"] == pytest.approx(0.508, abs=0.02)
+    # pre_n falls 26 ns after each edge and wlen, the last of the access, at 14 ns
+    assert figures["end_margin_ns"] == pytest.approx(12.0, abs=0.02)
+
+
+@pytest.mark.parametrize("late_end", [{3: 27.0, 20: 26.5}, {3: 26.5, 20: 27.0}])
+def test_function_access_end_worst(tmp_path, late_end):
+    # one write and one read whose word line falls after pre_n, in either order of lateness
+    result, figures = run_bench(tmp_path, "function", late_end=late_end)
+    assert figures["end_margin_ns"] == pytest.approx(-1.0, abs=0.02)
 
 
 def test_function_stuck_output(tmp_path):
@@ -85,7 +103,15 @@ def test_function_missing_node(tmp_path):
     assert figures["repq_held_errors"] > 0
     assert figures["sae_split_mv"] == 0
     assert figures["sae_width_ns"] == 0
+    assert figures["split_to_sae_ns"] == pytest.approx(99, abs=0.1)
     assert "clk_to_dout_ns" not in figures
+
+
+def test_function_missing_act(tmp_path):
+    result, figures = run_bench(tmp_path, "function", drop=("act",))
+    assert figures["end_margin_ns"] < -90
+    assert "clk_to_act_ns" not in figures
+    assert "act_to_sel_ns" not in figures
 
 
 # access bench
