@@ -141,13 +141,19 @@ x += 0.6
 
 # p-well driver shifter, gate buffers and vnb switch
 x = place(x, [
-    ("n", 0.15, 0.42, 1, "p_mida", "sel", "p_outa"),
-    ("n", 0.15, 0.42, 1, "vnb", "p_outb", "p_mida"),
+    ("n", 0.15, 0.84, 1, "p_mida", "sel", "p_outa"),
+    ("n", 0.15, 0.84, 1, "vnb", "p_outb", "p_mida"),
     ("n", 0.15, 0.42, 1, "p_midb", "p_selb", "p_outb"),
     ("n", 0.15, 0.42, 1, "vnb", "p_outa", "p_midb"),
+])
+x = place(x, [
+    ("n", 0.15, 1.0, 1, "p_fasta", "sel", "p_outa"),
+    ("n", 0.15, 1.0, 1, "vss", "p_loadb", "p_fasta"),
+], lvt=True)
+x = place(x, [
     ("n", 0.15, 1.0, 1, "vnb", "p_outa", "p_gatevss"),
     ("n", 0.18, 1.0, 1, "vnb", "p_gatevss", "p_gatevnb"),
-    ("n", 0.36, 0.42, 1, "vnb", "p_outb", "p_loadb"),
+    ("n", 0.18, 0.84, 1, "vnb", "p_outb", "p_loadb"),
     ("n", 0.15, 2.0, 2, "vnb", "p_gatevnb", "pw"),
 ])
 vnb_nwell_left = x - 0.3
@@ -159,8 +165,8 @@ well_tap(x, -0.205, x + 0.41, 0.205, "n", "vdd", [x + 0.205])
 x = place(x + 0.91, [
     ("p", 0.15, 1.5, 1, "vdd", "sel", "p_selb"),
     ("p", 0.15, 2.0, 1, "vdd", "sel", "p_outa"),
-    ("p", 0.18, 1.5, 2, "vdd", "p_selb", "p_outb"),
-    ("p", 0.2, 2.0, 1, "vdd", "p_outa", "p_gatevss"),
+    ("p", 0.18, 2.0, 2, "vdd", "p_selb", "p_outb"),
+    ("p", 0.2, 1.5, 2, "vdd", "p_outa", "p_gatevss"),
     ("p", 0.2, 2.0, 1, "vdd", "p_gatevss", "p_gatevnb"),
     ("p", 0.2, 2.0, 1, "vdd", "p_outb", "p_loadb"),
     ("p", 0.15, 1.5, 1, "vdd", "sel", "n_selb"),

@@ -9,22 +9,29 @@ xin selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * an nmos with vss - vnb of gate drive at slow pmos corners.
 * pmos stay at l = 0.15, since with vdd of drive a longer one misses the well budget at ss_cold
 xpa outa sel  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xla outa sel  mida vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xca mida outb vnb vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpb outb selb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xla outa sel  mida vnb sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xca mida outb vnb vnb sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb outb selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlb outb selb midb vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb midb outa vnb vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fast first edge of outa
+* sel pulls outa to vss at once, so gatevss starts to rise before outb has climbed. The stack opens
+* when loadb falls behind outb, and the latch takes outa on to vnb. lvt because the pair sits at
+* 0.5 V of reverse body bias in the vnb tub.
+xfa outa sel  fasta vnb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb fasta loadb vss vnb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switch gate buffers, vnb..vdd
 * gatevnb follows gatevss, so pw is never left floating while nw swings and couples into it
 * pmos at l = 0.2 to cut ff_hot leakage, their gates swing down to vnb
-xbpa gatevss outa    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpa gatevss outa    vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbna gatevss outa    vnb vnb sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbpb gatevnb gatevss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbnb gatevnb gatevss vnb vnb sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * outb gets the same load as outa, so the input overlap charge can't kick it past a rail
 xbpc loadb   outb    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbnc loadb   outb    vnb vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbnc loadb   outb    vnb vnb sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * well switches
 * The vss switch sits in the row p-well, so its body follows pw and its n+ at vss is never forward-biased.
