@@ -64,7 +64,10 @@ pwell_top = 1.50  # the cell n-well band starts here
 
 # horizontal wires of the cell array; each goes on as a met2 track of the same height into the drivers
 lines = {"pw": (-0.99, -0.70), "wl": (-0.46, -0.17), "vss": (0.51, 0.80), "vdd": (2.215, 2.505), "nw": (2.96, 3.25)}
-free_tracks = [0.17, 1.07, 1.47, 1.87] + [3.52 + track_pitch * n for n in range(8)] + [-1.26 - track_pitch * n for n in range(10)]
+low_tracks = [-1.26 - track_pitch * n for n in range(10)]
+free_tracks = [0.17, 1.07, 1.47, 1.87] + [3.52 + track_pitch * n for n in range(8)] + low_tracks
+# p-well driver nets, each a free track away from the others and from sel, which move against them
+pinned_tracks = {"p_outa": low_tracks[0], "sel": low_tracks[2], "p_outb": low_tracks[4], "p_selb": low_tracks[6], "p_loadb": low_tracks[8]}
 
 straps = []  # (x, y low, y high, net): vertical met1 that meets its net's met2 track
 
@@ -143,8 +146,7 @@ x += 0.6
 x = place(x, [
     ("n", 0.15, 0.84, 1, "p_mida", "sel", "p_outa"),
     ("n", 0.15, 0.84, 1, "vnb", "p_outb", "p_mida"),
-    ("n", 0.15, 0.42, 1, "p_midb", "p_selb", "p_outb"),
-    ("n", 0.15, 0.42, 1, "vnb", "p_outa", "p_midb"),
+    ("n", 0.15, 0.42, 1, "vnb", "p_outa", "p_outb"),
 ])
 x = place(x, [
     ("n", 0.15, 1.0, 1, "p_fasta", "sel", "p_outa"),
@@ -165,8 +167,8 @@ well_tap(x, -0.205, x + 0.41, 0.205, "n", "vdd", [x + 0.205])
 x = place(x + 0.91, [
     ("p", 0.15, 1.5, 1, "vdd", "sel", "p_selb"),
     ("p", 0.15, 2.0, 1, "vdd", "sel", "p_outa"),
-    ("p", 0.18, 2.0, 2, "vdd", "p_selb", "p_outb"),
-    ("p", 0.2, 1.5, 2, "vdd", "p_outa", "p_gatevss"),
+    ("p", 0.18, 2.0, 4, "vdd", "p_selb", "p_outb"),
+    ("p", 0.2, 2.0, 2, "vdd", "p_outa", "p_gatevss"),
     ("p", 0.2, 2.0, 1, "vdd", "p_gatevss", "p_gatevnb"),
     ("p", 0.2, 2.0, 1, "vdd", "p_outb", "p_loadb"),
     ("p", 0.15, 1.5, 1, "vdd", "sel", "n_selb"),
@@ -387,7 +389,10 @@ taken = {y: [] for y in free_tracks}
 track_of = {}
 for net, (low, high) in lines.items():
     track_of[net] = (low + high) / 2
-for net in sorted(set(spans) - set(lines), key=lambda net: spans[net][0]):
+for net, y in pinned_tracks.items():
+    taken[y].append(tuple(spans[net]))
+    track_of[net] = y
+for net in sorted(set(spans) - set(lines) - set(pinned_tracks), key=lambda net: spans[net][0]):
     left, right = spans[net]
     for y in free_tracks:
         if all(right + 0.8 < a or left - 0.8 > b for a, b in taken[y]):
