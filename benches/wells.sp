@@ -113,9 +113,9 @@ foreach node xpwell_outa xpwell_outb xpwell_mida xpwell_fasta xpwell_gatevss xpw
   end
 end
 echo "shifter_over_vdd_mv = $&shifter_hi"
-let shifter_hi = 1000 * shifter_hi
-let shifter_lo = 1000 * shifter_lo
-echo "shifter_over_vdd_mv = $&shifter_hi"
-echo "shifter_under_vnb_mv = $&shifter_lo"
+let over_mv = 1000 * shifter_hi
+let under_mv = 1000 * shifter_lo
+echo "shifter_over_vdd_mv = $&over_mv"
+echo "shifter_under_vnb_mv = $&under_mv"
 .endc
 .end

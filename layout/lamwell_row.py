@@ -247,6 +247,8 @@ strip_bottom, strip_top, pg_top = 0.0, 0.84, 0.42
 pdiff_bottom, pdiff_top = 2.15, 2.57
 q_poly, qb_poly = (1.03, 1.30), (1.53, 1.80)
 wide_gate_bottom = 2.02
+# bitlines a quarter pitch in from the cell edges, so a pair sits as far apart as from its neighbours
+bitline_inset = 0.535
 
 
 def cell(left, pitch, bit, flip, replica=False):
@@ -280,9 +282,9 @@ def cell(left, pitch, bit, flip, replica=False):
         side("licon", end - 0.25, 0.125, end - 0.08, 0.295)
         side("li", end - 0.25, 0.045, end - 0.08, 0.375)
         side("mcon", end - 0.25, 0.125, end - 0.08, 0.295)
-        side("met1", end - 0.325, 0.08, end - 0.005, 0.34)
-        side("via1", end - 0.24, 0.135, end - 0.09, 0.285)
-        side("met2", end - 0.295, row_bottom, end - 0.035, row_top)
+        side("met1", end - bitline_inset - 0.16, 0.08, end - 0.005, 0.34)
+        side("via1", end - bitline_inset - via / 2, 0.135, end - bitline_inset + via / 2, 0.285)
+        side("met2", end - bitline_inset - 0.13, row_bottom, end - bitline_inset + 0.13, row_top)
     gates = [0.705] + ([1.065] if replica else [])
     for u in gates:
         box("poly", u, -0.18, u + 0.15, pg_top + gate_overhang)
@@ -307,9 +309,14 @@ def cell(left, pitch, bit, flip, replica=False):
     if replica:
         mirror("mcon", 0.785, 2.275, 0.955, 2.445)  # its qb side is vdd
 
+    # vss shield between the pair, on the cell's vss wire
+    middle = (ends[box] + pitch - ends[mirror]) / 2
+    box("met2", middle - 0.13, row_bottom, middle + 0.13, row_top)
+    box("via1", middle - via / 2, 0.58, middle + via / 2, 0.73)
+
     names = ("rbl", "rblb") if replica else (f"bl{bit}", f"blb{bit}")
     for side, name, end in ((box, names[0], ends[box]), (mirror, names[1], ends[mirror])):
-        u = end - 0.165
+        u = end - bitline_inset
         label("met2_label", name, at(u) if side is box else at(pitch - u), 2 * row_top / 3)
 
 

@@ -14,4 +14,4 @@ ROW_NETLIST ?= $(SIGNOFF_NETLIST)
 
 .PHONY: row-wiring
 row-wiring:
-	python3 scripts/row_wiring.py $(ROW_NETLIST) wl bl0 nw pw
+	python3 scripts/row_wiring.py $(ROW_NETLIST) wl bl0 nw pw --pair bl0 blb0

@@ -3,7 +3,9 @@
 
 Every capacitor card (a name starting with C, two nodes and a value in farads)
 that touches a net counts once for it, whatever the other node, so a coupling
-capacitor between two listed nets counts for both.
+capacitor between two listed nets counts for both. The pair ratio takes only the
+first net's own wire as the bitline, which leaves out its junctions and the column,
+so it overstates the share of the whole bitline.
 """
 import argparse
 import sys
@@ -43,17 +45,33 @@ def wiring(lines, nets):
     return totals
 
 
+def pair_ratio(lines, first, second):
+    """Return the coupling between two nets over the first net's whole wire capacitance."""
+    coupling = 0.0
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Cc" and {words[1], words[2]} == {first, second}:
+            coupling += farads(words[3]) * 1e15
+    total = wiring(lines, [first])[first]
+    return coupling / total
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist", type=Path)
     parser.add_argument("nets", nargs="+")
+    parser.add_argument("--pair", nargs=2, metavar=("BL", "BLB"), help="print the pair's coupling over the first net's wire")
     args = parser.parse_args(argv)
     try:
-        totals = wiring(args.netlist.read_text().splitlines(), args.nets)
+        lines = args.netlist.read_text().splitlines()
+        totals = wiring(lines, args.nets)
+        ratio = pair_ratio(lines, *args.pair) if args.pair else None
     except (OSError, ValueError) as error:
         sys.exit(f"row_wiring: {error}")
     for net, total in totals.items():
         print(f"{net}_fF = {total:.3f}")
+    if ratio is not None:
+        print(f"pair_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":

@@ -50,3 +50,27 @@ def test_command_prints_figures(tmp_path):
     netlist.write_text("Cw0 wl vss 1e-15\nCw1 nw vss 2e-15\n")
     result = subprocess.run([sys.executable, str(SCRIPT), str(netlist), "wl", "nw"], capture_output=True, text=True, check=True)
     assert result.stdout.split("\n")[:2] == ["wl_fF = 1.000", "nw_fF = 2.000"]
+
+
+def test_pair_ratio_known_answer():
+    lines = ["Cw0 bl0 blb0 0.5f", "Cw1 bl0 vss 1.5f", "Cw2 blb0 vss 3f", "Cw3 bl0 bl1 2f"]
+    assert row_wiring.pair_ratio(lines, "bl0", "blb0") == pytest.approx(0.125)
+    assert row_wiring.pair_ratio(lines, "blb0", "bl0") == pytest.approx(0.5 / 3.5)
+
+
+def test_pair_ratio_garbled_value_fails():
+    with pytest.raises(ValueError):
+        row_wiring.pair_ratio(["Cw0 bl0 blb0 half", "Cw1 bl0 vss 1f"], "bl0", "blb0")
+
+
+def test_pair_ratio_missing_net_fails():
+    with pytest.raises(ValueError, match="bl3"):
+        row_wiring.pair_ratio(["Cw0 bl0 blb0 1f"], "bl3", "blb3")
+
+
+def test_command_prints_pair_ratio(tmp_path):
+    netlist = tmp_path / "row.spice"
+    netlist.write_text("Cw0 bl0 blb0 1e-16\nCw1 bl0 vss 9e-16\nCw2 wl vss 2e-15\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(netlist), "wl", "--pair", "bl0", "blb0"],
+                            capture_output=True, text=True, check=True)
+    assert "pair_ratio = 0.1000" in result.stdout.splitlines()
