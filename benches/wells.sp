@@ -112,7 +112,6 @@ foreach node xpwell_outa xpwell_outb xpwell_mida xpwell_fasta xpwell_gatevss xpw
     let shifter_lo = under
   end
 end
-echo "shifter_over_vdd_mv = $&shifter_hi"
 let over_mv = 1000 * shifter_hi
 let under_mv = 1000 * shifter_lo
 echo "shifter_over_vdd_mv = $&over_mv"

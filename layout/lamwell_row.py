@@ -159,7 +159,9 @@ x = place(x, [
     ("n", 0.15, 2.0, 2, "vnb", "p_gatevnb", "pw"),
 ])
 vnb_nwell_left = x - 0.3
-well_tap(vnb_stripe_left, -1.0, vnb_nwell_left - nwell_to_ptap, -0.59, "p", "vnb", [vnb_stripe_left + 0.25])
+# contacts at both ends, so no n-diff of the tub is 15 um from one (LU.2.1)
+vnb_stripe_right = vnb_nwell_left - nwell_to_ptap
+well_tap(vnb_stripe_left, -1.0, vnb_stripe_right, -0.59, "p", "vnb", [vnb_stripe_left + 0.25, vnb_stripe_right - 0.25])
 
 # pmos of all three drivers with their body at vdd
 x += 0.2
