@@ -97,7 +97,7 @@ let top = 0
 let bottom = 0
 let shifter_hi = 0
 let shifter_lo = 0
-foreach node xpwell_outa xpwell_outb xpwell_mida xpwell_fasta xpwell_gatevss xpwell_gatevnb xpwell_loadb
+foreach node xpwell_outa xpwell_outb xpwell_mida xpwell_fasta gatevss gatevnb xpwell_loadb
   let top = 1e3
   let bottom = -1e3
   meas tran top max v(xrow.$node) from=60n to=300n

@@ -1,4 +1,4 @@
-.subckt lamwell_pwell_driver sel pw vdd vss vnb
+.subckt lamwell_pwell_driver sel pw vdd vss vnb gatevss gatevnb
 
 * input inverter, vdd domain, sized for the selb edge into the shifter at ss_cold
 xip selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

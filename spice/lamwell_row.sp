@@ -11,7 +11,7 @@
 
 * well and word-line drivers
 xnwell sel nw vdd vss vpb lamwell_nwell_driver
-xpwell sel pw vdd vss vnb lamwell_pwell_driver
+xpwell sel pw vdd vss vnb gatevss gatevnb lamwell_pwell_driver
 xwl sel wlen wl nw vdd vss lamwell_wl_driver
 
 * cells, bit 0 nearest the word-line driver
