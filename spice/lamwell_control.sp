@@ -84,33 +84,26 @@ xrs1 rseln rsel vdd vss lamwell_inv wn=2.0 wp=8.0
 * the row's word-line nand input and the extracted sel wire
 xrsl0 vdd rsel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsl1 vss rsel vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-crsel rsel vss 20f
+crsel rsel vss 22f
 xrnw rsel rnw vdd vss vpb lamwell_nwell_driver
 xrpw rsel rpw vdd vss vnb rgatevss rgatevnb lamwell_pwell_driver
 xrtubp rpw rnw lamwell_tub_pw area=143 perim=112
 xrtubs vss rnw lamwell_tub_ps area=370 perim=143
-* well wiring of the drawn row as extracted (100 fF on nw, 54 fF on pw) and its cells' junctions
+* well wiring of the drawn row as extracted (100 fF on nw, 50 fF on pw) and its cells' junctions
 crnw rnw vss 120f
 crpw rpw vss 65f
-* the drawn row's wire on the p-well switch gates, 25 fF on gatevss and 5 fF on gatevnb
-crgvss rgatevss vss 25f
-crgvnb rgatevnb vss 5f
 
-* well detector
+* n-well detector
 * The lvt follower pulls nwx down with rnw once rnw is within about one lvt threshold of vdd.
 * nwx then sits near 0.2 V at ss_cold, too close to vdd for a pfet gate, so nwx only releases
-* an nfet and the pull-up of nwok takes its full gate drive from actn. No threshold device can
-* resolve the last 50 mV of the p-well, so its side of the detector watches the vnb switch gate
-* instead: once gatevnb has fallen, the vss switch has full drive and rpw settles in about
-* 0.5 ns at ss_cold, less than the wlen chain adds.
+* an nfet and the pull-up of nwok takes its full gate drive from actn. The p-well needs no
+* detector because its switch to vss is an nfet with full gate drive.
 xnd0 vdd rnw nwx vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pull-down only during an access
 xnd1 nwx act vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ratioed stage, the nfet wins while nwx is above about 0.4 V
 xnd2 nwok nwx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnd3 nwok actn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* holds nwok low until the replica's vnb switch is off; its gate goes down to vnb
-xnd4 nwok rgatevnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * word-line enable
 * No long pfet here, since one at l = 0.3 held wlen back by about 10 ns at ss_cold.
