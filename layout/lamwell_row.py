@@ -64,7 +64,10 @@ pwell_top = 1.50  # the cell n-well band starts here
 
 # horizontal wires of the cell array; each goes on as a met2 track of the same height into the drivers
 lines = {"pw": (-0.99, -0.70), "wl": (-0.46, -0.17), "vss": (0.51, 0.80), "vdd": (2.215, 2.505), "nw": (2.96, 3.25)}
-free_tracks = [0.17, 1.07, 1.47, 1.87] + [3.52 + track_pitch * n for n in range(8)] + [-1.26 - track_pitch * n for n in range(10)]
+low_tracks = [-1.26 - track_pitch * n for n in range(10)]
+free_tracks = [0.17, 1.07, 1.47, 1.87] + [3.52 + track_pitch * n for n in range(8)] + low_tracks
+# p-well driver nets, each a free track away from the others and from sel, which move against them
+pinned_tracks = {"p_outa": low_tracks[0], "sel": low_tracks[2], "p_outb": low_tracks[4], "p_selb": low_tracks[6], "p_loadb": low_tracks[8]}
 
 straps = []  # (x, y low, y high, net): vertical met1 that meets its net's met2 track
 
@@ -141,17 +144,24 @@ x += 0.6
 
 # p-well driver shifter, gate buffers and vnb switch
 x = place(x, [
-    ("n", 0.15, 0.42, 1, "p_mida", "sel", "p_outa"),
-    ("n", 0.15, 0.42, 1, "vnb", "p_outb", "p_mida"),
-    ("n", 0.15, 0.42, 1, "p_midb", "p_selb", "p_outb"),
-    ("n", 0.15, 0.42, 1, "vnb", "p_outa", "p_midb"),
+    ("n", 0.15, 0.84, 1, "p_mida", "sel", "p_outa"),
+    ("n", 0.15, 0.84, 1, "vnb", "p_outb", "p_mida"),
+    ("n", 0.15, 0.42, 1, "vnb", "p_outa", "p_outb"),
+])
+x = place(x, [
+    ("n", 0.15, 1.0, 1, "p_fasta", "sel", "p_outa"),
+    ("n", 0.15, 1.0, 1, "vss", "p_loadb", "p_fasta"),
+], lvt=True)
+x = place(x, [
     ("n", 0.15, 1.0, 1, "vnb", "p_outa", "p_gatevss"),
     ("n", 0.18, 1.0, 1, "vnb", "p_gatevss", "p_gatevnb"),
-    ("n", 0.36, 0.42, 1, "vnb", "p_outb", "p_loadb"),
+    ("n", 0.18, 0.84, 1, "vnb", "p_outb", "p_loadb"),
     ("n", 0.15, 2.0, 2, "vnb", "p_gatevnb", "pw"),
 ])
 vnb_nwell_left = x - 0.3
-well_tap(vnb_stripe_left, -1.0, vnb_nwell_left - nwell_to_ptap, -0.59, "p", "vnb", [vnb_stripe_left + 0.25])
+# contacts at both ends, so no n-diff of the tub is 15 um from one (LU.2.1)
+vnb_stripe_right = vnb_nwell_left - nwell_to_ptap
+well_tap(vnb_stripe_left, -1.0, vnb_stripe_right, -0.59, "p", "vnb", [vnb_stripe_left + 0.25, vnb_stripe_right - 0.25])
 
 # pmos of all three drivers with their body at vdd
 x += 0.2
@@ -159,8 +169,8 @@ well_tap(x, -0.205, x + 0.41, 0.205, "n", "vdd", [x + 0.205])
 x = place(x + 0.91, [
     ("p", 0.15, 1.5, 1, "vdd", "sel", "p_selb"),
     ("p", 0.15, 2.0, 1, "vdd", "sel", "p_outa"),
-    ("p", 0.18, 1.5, 2, "vdd", "p_selb", "p_outb"),
-    ("p", 0.2, 2.0, 1, "vdd", "p_outa", "p_gatevss"),
+    ("p", 0.18, 2.0, 4, "vdd", "p_selb", "p_outb"),
+    ("p", 0.2, 2.0, 2, "vdd", "p_outa", "p_gatevss"),
     ("p", 0.2, 2.0, 1, "vdd", "p_gatevss", "p_gatevnb"),
     ("p", 0.2, 2.0, 1, "vdd", "p_outb", "p_loadb"),
     ("p", 0.15, 1.5, 1, "vdd", "sel", "n_selb"),
@@ -239,6 +249,8 @@ strip_bottom, strip_top, pg_top = 0.0, 0.84, 0.42
 pdiff_bottom, pdiff_top = 2.15, 2.57
 q_poly, qb_poly = (1.03, 1.30), (1.53, 1.80)
 wide_gate_bottom = 2.02
+# bitlines a quarter pitch in from the cell edges, so a pair sits as far apart as from its neighbours
+bitline_inset = 0.535
 
 
 def cell(left, pitch, bit, flip, replica=False):
@@ -272,9 +284,9 @@ def cell(left, pitch, bit, flip, replica=False):
         side("licon", end - 0.25, 0.125, end - 0.08, 0.295)
         side("li", end - 0.25, 0.045, end - 0.08, 0.375)
         side("mcon", end - 0.25, 0.125, end - 0.08, 0.295)
-        side("met1", end - 0.325, 0.08, end - 0.005, 0.34)
-        side("via1", end - 0.24, 0.135, end - 0.09, 0.285)
-        side("met2", end - 0.295, row_bottom, end - 0.035, row_top)
+        side("met1", end - bitline_inset - 0.16, 0.08, end - 0.005, 0.34)
+        side("via1", end - bitline_inset - via / 2, 0.135, end - bitline_inset + via / 2, 0.285)
+        side("met2", end - bitline_inset - 0.13, row_bottom, end - bitline_inset + 0.13, row_top)
     gates = [0.705] + ([1.065] if replica else [])
     for u in gates:
         box("poly", u, -0.18, u + 0.15, pg_top + gate_overhang)
@@ -299,9 +311,14 @@ def cell(left, pitch, bit, flip, replica=False):
     if replica:
         mirror("mcon", 0.785, 2.275, 0.955, 2.445)  # its qb side is vdd
 
+    # vss shield between the pair, on the cell's vss wire
+    middle = (ends[box] + pitch - ends[mirror]) / 2
+    box("met2", middle - 0.13, row_bottom, middle + 0.13, row_top)
+    box("via1", middle - via / 2, 0.58, middle + via / 2, 0.73)
+
     names = ("rbl", "rblb") if replica else (f"bl{bit}", f"blb{bit}")
     for side, name, end in ((box, names[0], ends[box]), (mirror, names[1], ends[mirror])):
-        u = end - 0.165
+        u = end - bitline_inset
         label("met2_label", name, at(u) if side is box else at(pitch - u), 2 * row_top / 3)
 
 
@@ -381,7 +398,10 @@ taken = {y: [] for y in free_tracks}
 track_of = {}
 for net, (low, high) in lines.items():
     track_of[net] = (low + high) / 2
-for net in sorted(set(spans) - set(lines), key=lambda net: spans[net][0]):
+for net, y in pinned_tracks.items():
+    taken[y].append(tuple(spans[net]))
+    track_of[net] = y
+for net in sorted(set(spans) - set(lines) - set(pinned_tracks), key=lambda net: spans[net][0]):
     left, right = spans[net]
     for y in free_tracks:
         if all(right + 0.8 < a or left - 0.8 > b for a, b in taken[y]):
