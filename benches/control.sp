@@ -218,6 +218,7 @@ let rd_width = 1
 let sae_width = 1
 let read_end = 1
 let write_end = 1
+let precharge_margin = 1
 let well_error = 0
 let wrong_access = 0
 let k = 0
@@ -285,10 +286,6 @@ while k < 9
     if tf lt tr
       let failures = failures + 1
     end
-    if tf gt tclk
-      echo read at edge $&k not ended by sae
-      let failures = failures + 1
-    end
     let w = tf - tr
     if w lt rd_width
       let rd_width = w
@@ -323,10 +320,6 @@ while k < 9
       let failures = failures + 1
     end
     let m = tclk - tf
-    if m lt 0
-      echo write at edge $&k not ended by its timer
-      let failures = failures + 1
-    end
     if m lt write_end
       let write_end = m
     end
@@ -341,6 +334,39 @@ while k < 9
       let wrong_access = wrong_access + 1
     end
   end
+
+  * the access has ended once act, wlen and sae are below 10%, and only then may pre_n fall
+  let tend = -1
+  meas tran tend when v(act)=$&lo fall=1 td=$&t0
+  let tlast = tend
+  let tend = -1
+  meas tran tend when v(wlen)=$&lo fall=1 td=$&t0
+  if tend gt tlast
+    let tlast = tend
+  end
+  if kind = 1
+    let tend = -1
+    meas tran tend when v(sae)=$&lo fall=1 td=$&t0
+    if tend gt tlast
+      let tlast = tend
+    end
+  end
+  let tpre = -1
+  meas tran tpre when v(pre_n)=$&half fall=1 td=$&t0
+  if tlast lt t0
+    let failures = failures + 1
+  end
+  if tpre lt t0
+    let failures = failures + 1
+  end
+  let m = tpre - tlast
+  if m lt 0
+    echo access at edge $&k not ended before pre_n falls
+    let failures = failures + 1
+  end
+  if m lt precharge_margin
+    let precharge_margin = m
+  end
   let k = k + 1
 end
 
@@ -351,6 +377,7 @@ let sae_width_ns = 1e9 * sae_width
 let read_end_ns = 1e9 * read_end
 let write_end_ns = 1e9 * write_end
 let replica_well_mv = 1e3 * well_error
+let precharge_margin_ns = 1e9 * precharge_margin
 
 if wrong_access gt 0
   echo wrong access kind: $&wrong_access
@@ -365,7 +392,7 @@ else
 end
 if failures = 0
   print clk_to_act_ns act_to_wlen_ns rd_start_width_ns write_end_ns
-  print sae_width_ns read_end_ns replica_well_mv
+  print sae_width_ns read_end_ns replica_well_mv precharge_margin_ns
 else
   echo access measures failed: $&failures
 end

@@ -125,6 +125,13 @@ xrd1 rdx rd_start vdd vss lamwell_inv wn=1.5 wp=4.0
 * sides ended low with wen started at wlen, even at this size.
 xwe0 act wel wenx vdd vss lamwell_nand2 wn=2.0 wp=1.68
 xwe1 wenx wen vdd vss lamwell_inv wn=3.0 wp=12.0
-xpr0 clk pren0 vdd vss lamwell_inv wn=1.0 wp=2.0
-xpr1 pren0 pre_n vdd vss lamwell_inv wn=3.0 wp=6.0
+
+* precharge, opened only once the access has ended
+* pre_n stays high while any of clk, act, wlen and sae is high. At ss_cold a read can still be
+* under way when clk falls, and a precharge opened on the clk edge alone fought the word line.
+xpr0 clk act pra vdd vss lamwell_nor2
+xpr1 wlen sae prb vdd vss lamwell_nor2
+xpr2 pra prb prx vdd vss lamwell_nand2
+xpr3 prx pren0 vdd vss lamwell_inv wn=1.0 wp=2.0
+xpr4 pren0 pre_n vdd vss lamwell_inv wn=3.0 wp=6.0
 .ends lamwell_control
