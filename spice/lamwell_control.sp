@@ -14,6 +14,22 @@
 * after the pin. No latch timing waits on a pfet edge of the slow corners.
 xck0 clk clkb vdd vss lamwell_inv wn=3.0 wp=6.0
 
+* late pull-up supply, cut off while clk is low
+* The pull-ups of wlen, wen and the end timers are off in standby and draw from vlate. The header's
+* gate is shifted to vpb while clk is low, so it sits 0.5 V above its source and leaks almost
+* nothing. Every vlate node is low in standby, so none needs the rail while it is cut.
+xhn0 hg clk vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xhn1 hgb clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* weak, so clk pulls hg down without a fight, and hg has the whole low phase to return
+xhp0 hg hgb vpb vpb sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp1 hgb hg vpb vpb sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhdr vlate hg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* Cut off at 0 C, the rail was charged about 0.12 V above vdd by the header's gate-drain leakage and
+* forward-biased its pull-ups' sources, so a diode and a switch hold it near one threshold while clk
+* is low. Held at vss instead, it was kicked 0.1 V below vss by the falling header gate.
+xhcd vlate vlate hcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=0.72
+xhcs hcm clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.063 as=0.1218 pd=0.72 ps=1.42
+
 * input latches, open while clk is low
 xlwe we clk clkb wel_raw vdd vss lamwell_latch
 xlcal cal_active clk clkb call vdd vss lamwell_latch
@@ -54,21 +70,25 @@ xweg1 weln wel vdd vss lamwell_inv
 * sae rises slowly into its 170 fF at ss_cold, so it is sensed by an inverter with a threshold
 * near 0.3 V. It fires on reads only, so the path needs no write gating.
 xds1 sae sdx vdd vss lamwell_inv wn=1.68 wp=0.42
-xdd0 sdx sd0 vdd vss lamwell_inv wn=0.42 wp=2.0
+xdd0n sd0 sdx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdd0p sd0 sdx vlate vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdd1p dsr sd0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdd1s dsr vdd sdm vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.0 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
 xdd1n sdm sd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
 
 * write end, the same stage started by wlen on a write
 xwt0 wlen wel wt0 vdd vss lamwell_nand2
-xwt1 wt0 wt1 vdd vss lamwell_inv wn=0.42 wp=1.26
+xwt1n wt1 wt0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwt1p wt1 wt0 vlate vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xwt2p dsw wt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwt2s dsw vdd wtm vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.0 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
 xwt2n wtm wt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
 
 * done latch, cleared while clk is low
-* dset is low in standby, so the nand's pfets are off and leak about 8 nA each at ff_hot
-xds2 dsw dsr dset vdd vss lamwell_nand2 wp=2.0
+xds2na dset dsw dsm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.14
+xds2nb dsm dsr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.14 ps=2.26
+xds2pa dset dsw vlate vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xds2pb dset dsr vlate vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdl0 clkb dqn dq vdd vss lamwell_nor2
 xdl1 dset dq dqn vdd vss lamwell_nor2
 
@@ -107,10 +127,11 @@ xnd3 nwok actn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 
 * word-line enable
 * No long pfet here, since one at l = 0.3 held wlen back by about 10 ns at ss_cold.
-xwl0 act nwok wlx vdd vss lamwell_nand2 wp=2.0
-xwl1 wlx wly vdd vss lamwell_inv wn=0.42 wp=1.26
-xwl2 wly wlz vdd vss lamwell_inv wn=1.0 wp=6.0
-xwl3 wlz wlen vdd vss lamwell_inv wn=4.0 wp=20.0
+* Two stages only, because each stage of a longer chain cost about 1 ns at ss_cold. nwok comes
+* last, so it drives the nfet next to the output.
+xwl0 nwok act wlx vdd vss lamwell_nand2 wn=3.0 wp=2.0
+xwl3n wlen wlx vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwl3p wlen wlx vlate vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * delay-line start, reads only
 * The line starts with act, not wlen, so its fixed part runs while the wells swing. At 1.0 V the
@@ -124,14 +145,16 @@ xrd1 rdx rd_start vdd vss lamwell_inv wn=1.5 wp=4.0
 * A cell that reads first discharges the floating high bitline as well, and at ss_cold both
 * sides ended low with wen started at wlen, even at this size.
 xwe0 act wel wenx vdd vss lamwell_nand2 wn=2.0 wp=1.68
-xwe1 wenx wen vdd vss lamwell_inv wn=3.0 wp=12.0
+xwe1n wen wenx vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwe1p wen wenx vlate vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * precharge, opened only once the access has ended
 * pre_n stays high while any of clk, act, wlen and sae is high. At ss_cold a read can still be
 * under way when clk falls, and a precharge opened on the clk edge alone fought the word line.
 xpr0 clk act pra vdd vss lamwell_nor2
 xpr1 wlen sae prb vdd vss lamwell_nor2
-xpr2 pra prb prx vdd vss lamwell_nand2
+xpr2 pra prb prx vdd vss lamwell_nand2 pl=0.17
 xpr3 prx pren0 vdd vss lamwell_inv wn=1.0 wp=2.0
-xpr4 pren0 pre_n vdd vss lamwell_inv wn=3.0 wp=6.0
+* pre_n is low in standby, and its rise has until wen and wlen, so the pull-up is long
+xpr4 pren0 pre_n vdd vss lamwell_inv wn=3.0 wp=8.0 pl=0.17
 .ends lamwell_control
