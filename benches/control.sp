@@ -286,6 +286,11 @@ while k < 9
     if tf lt tr
       let failures = failures + 1
     end
+    * the latches open at the fall of clk, so an access still on then is reported, and
+    * read_end_ns and write_end_ns carry the figure
+    if tf gt tclk
+      echo read at edge $&k still on when clk falls
+    end
     let w = tf - tr
     if w lt rd_width
       let rd_width = w
@@ -320,6 +325,9 @@ while k < 9
       let failures = failures + 1
     end
     let m = tclk - tf
+    if m lt 0
+      echo write at edge $&k still on when clk falls
+    end
     if m lt write_end
       let write_end = m
     end
