@@ -127,14 +127,12 @@ xnd3 nwok actn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 
 * word-line enable
 * No long pfet here, since one at l = 0.3 held wlen back by about 10 ns at ss_cold.
-* nwok follows the replica n-well only, so the stages after the nand give the replica p-well
-* its time to arrive.
-xwl0 act nwok wlx vdd vss lamwell_nand2 wp=2.0
-xwl1n wly wlx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwl1p wly wlx vlate vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xwl2 wly wlz vdd vss lamwell_inv wn=1.5 wp=6.0
-xwl3n wlen wlz vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwl3p wlen wlz vlate vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Two stages only, because each stage of a longer chain cost about 1 ns at ss_cold. nwok comes
+* last, so it drives the nfet next to the output. nwok follows the replica n-well alone, so wlen
+* can rise while the replica p-well is still near vnb.
+xwl0 nwok act wlx vdd vss lamwell_nand2 wn=3.0 wp=2.0
+xwl3n wlen wlx vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwl3p wlen wlx vlate vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * delay-line start, reads only
 * The line starts with act, not wlen, so its fixed part runs while the wells swing. At 1.0 V the
