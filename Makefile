@@ -7,7 +7,7 @@ all: cal vectors layout
 include mk/cal.mk
 include mk/layout.mk
 
-VECTOR_BENCHES := function access sense disturb stress
+VECTOR_BENCHES := function access sense cross disturb stress
 
 vectors: $(VECTOR_BENCHES:%=tests/cases/%.vec) $(VECTOR_BENCHES:%=tests/cases/%.inc)
 

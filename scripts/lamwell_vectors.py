@@ -68,6 +68,7 @@ BENCHES = {
     "function": (function_ops, CAL_EDGES + 1, False),
     "access": (access_ops, CAL_EDGES + 1, False),
     "sense": (sense_ops, CAL_EDGES + 1, False),
+    "cross": (sense_ops, FIRST_TRIAL_EDGE, False),
     "disturb": (disturb_ops, CAL_EDGES + 1, False),
     "stress": (stress_ops, 1, True),
 }
@@ -110,7 +111,7 @@ def vectors(name):
     for index, access in enumerate(ops):
         if access[3]:
             edges[f"{access[3]}_edge"] = first_edge + index
-    return lines, edges, last_edge + 2
+    return lines, edges, (last_edge if hold_start else max(last_edge, CAL_EDGES)) + 2
 
 
 def include(name, edges, clock_edges):
