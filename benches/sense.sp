@@ -76,7 +76,7 @@ cready ready 0 20f
 cfail cal_fail 0 20f
 
 .control
-save v(vdd) v(clk) v(xper.sae) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(vdd) v(clk) v(xper.sae) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(rbl) v(rblb) v(wlen) v(xper.rd_start) v(rep_q) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5) v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11) v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 let tstop = clock_start + (last_access_edge + 1.5)*period
 tran 1n $&tstop 0 5n
 let tend = time[length(time) - 1]
@@ -146,6 +146,54 @@ if (clk_at gt edge_at) and (sae_at gt clk_at) and (dout_at gt sae_at)
   echo "clk_to_sae_ns = $&clk_to_sae_ns"
   echo "clk_to_dout_ns = $&clk_to_dout_ns"
 end
+* data split at sae, and sae less the time at which the slowest of the 16 columns split by 100 mV
+let split_min = 1
+let lag_min = 1
+let check = 0
+while check lt 2
+  let edge = read_ones_edge
+  let pattern = 65535
+  if check eq 1
+    let edge = read_zeros_edge
+    let pattern = 0
+  end
+  let edge_at = clock_start + edge*period
+  let sae_rise = -1
+  meas tran sae_rise when v(xper.sae)=$&half rise=1 td=$&edge_at
+  if (sae_rise lt edge_at) or (sae_rise gt edge_at + period/2)
+    let split_min = -1
+    let lag_min = -1
+  else
+    let sign = 2*pattern/65535 - 1
+    let bit = 0
+    while bit lt 16
+      let high_side = -99
+      let low_side = -99
+      meas tran high_side find v(bl{$&bit}) at=$&sae_rise
+      meas tran low_side find v(blb{$&bit}) at=$&sae_rise
+      let split = (high_side - low_side)*sign
+      if split lt split_min
+        let split_min = split
+      end
+      let at_100mv = -1
+      let pair_split = (v(bl{$&bit}) - v(blb{$&bit}))*sign
+      meas tran at_100mv when pair_split=0.1 rise=1 td=$&edge_at
+      let lag = sae_rise - at_100mv
+      if at_100mv lt edge_at
+        let lag = -1
+      end
+      if lag lt lag_min
+        let lag_min = lag
+      end
+      let bit = bit + 1
+    end
+  end
+  let check = check + 1
+end
+let sae_split_mv = 1000*split_min
+let split100_to_sae_ns = 1e9*lag_min
+echo "sae_split_mv = $&sae_split_mv"
+echo "split100_to_sae_ns = $&split100_to_sae_ns"
 echo "bit_errors = $&bit_errors"
 echo "calibrated = $&calibrated"
 if fail_level gt -1

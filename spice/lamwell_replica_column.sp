@@ -2,19 +2,15 @@
 
 .subckt lamwell_replica_column rbl rblb pre_n sae start act wlen rep_q vdd vss
 
-* precharge and equaliser for the loaded replica bitline
-* At 4 um rbl was still 10 to 15 mV below rblb when the next trial began at ss_cold, a head start
-* toward a pass that let code 0 pass there.
-xpre0 rbl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpre1 rblb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xeq rbl pre_n rblb vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* replica bitline load
-* The data bitline reaches 100 mV well before the pfet_01v8 logic of the sae path can react, so the
-* replica bitline carries about 0.5 pF of gate capacitance on each side, which moves the first
-* passing trial later. Both sides are loaded alike so the amplifier keeps its built-in offset.
-xload0 vss rbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload1 vss rblb vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* precharge, equaliser and write-driver junctions as in a data column
+* rbl is loaded like a data bitline and carries nothing else, so a trial sees the bitline time of a read.
+xpre0 rbl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpre1 rblb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xeq rbl pre_n rblb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwj0 rbl vss wj0 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwd0 wj0 vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwj1 rblb vss wj1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwd1 wj1 vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * isolation
 xiso0 s sae rbl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -40,14 +36,17 @@ xip1 nsb sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.17 ad=0.2436 as=0.2436 pd
 * trial start
 * force_n is low while start is high, and while act is high before wlen, so every trial begins as a
 * fail and the previous result holds through the sampling edge until act rises
-xwln wlen_b wlen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* With the unpadded replica bitline, sae at the low codes comes within a nanosecond of wlen at tt,
+* and a 1.68 um pull-up released force_n too late for the arm latch, so such a trial failed
+* whatever its swing. The wider stage lets force_n follow wlen by an nfet and one pfet edge.
+xwln wlen_b wlen vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwlp wlen_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.17 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn0 force_n start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn1 force_n act force_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn2 force_x wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfp0 force_y start vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfp1 force_n act force_y vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfp2 force_n wlen_b force_y vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfp0 force_y start vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfp1 force_n act force_y vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfp2 force_n wlen_b force_y vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * trial armed: force_n as it was when sae rose
 * The amplifier resolves at sae like the data columns, so a sae that rose during the force must
