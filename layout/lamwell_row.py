@@ -243,7 +243,6 @@ interface = x + 0.5
 
 # cell array
 cell_pitch = 2.68
-replica_extra = 0.36
 first_cell = interface + 1.5
 strip_bottom, strip_top, pg_top = 0.0, 0.84, 0.42
 pdiff_bottom, pdiff_top = 2.15, 2.57
@@ -264,7 +263,6 @@ def cell(left, pitch, bit, flip, replica=False):
     def mirror(name, u1, y1, u2, y2):
         box(name, pitch - u1, y1, pitch - u2, y2)
 
-    extra = replica_extra if replica else 0
     for side in (box, mirror):
         side("diff", 0, strip_bottom, 0.605, strip_top)
         side("diff", 0, pdiff_bottom, 1.035, pdiff_top)
@@ -278,7 +276,7 @@ def cell(left, pitch, bit, flip, replica=False):
         side("licon", 0.785, 2.275, 0.955, 2.445)
         side("poly", 0.185, -0.13, 0.335, wide_gate_bottom)
         side("poly", 0.185, wide_gate_bottom, 0.685, pdiff_top + gate_overhang)
-    ends = {box: 1.205 + extra, mirror: 1.205}
+    ends = {box: 1.205, mirror: 1.205}
     for side, end in ends.items():
         side("diff", 0.605, strip_bottom, end, pg_top)
         side("licon", end - 0.25, 0.125, end - 0.08, 0.295)
@@ -287,13 +285,11 @@ def cell(left, pitch, bit, flip, replica=False):
         side("met1", end - bitline_inset - 0.16, 0.08, end - 0.005, 0.34)
         side("via1", end - bitline_inset - via / 2, 0.135, end - bitline_inset + via / 2, 0.285)
         side("met2", end - bitline_inset - 0.13, row_bottom, end - bitline_inset + 0.13, row_top)
-    gates = [0.705] + ([1.065] if replica else [])
-    for u in gates:
-        box("poly", u, -0.18, u + 0.15, pg_top + gate_overhang)
-        box("licon", u - 0.01, -0.40, u + 0.16, -0.23)
-        box("mcon", u - 0.01, -0.40, u + 0.16, -0.23)
-    box("poly", 0.645, -0.48, gates[-1] + 0.21, -0.15)
-    box("li", 0.665, -0.48, gates[-1] + 0.19, -0.15)
+    box("poly", 0.705, -0.18, 0.855, pg_top + gate_overhang)
+    box("licon", 0.695, -0.40, 0.865, -0.23)
+    box("mcon", 0.695, -0.40, 0.865, -0.23)
+    box("poly", 0.645, -0.48, 0.915, -0.15)
+    box("li", 0.665, -0.48, 0.895, -0.15)
     mirror("poly", 0.705, -0.18, 0.855, pg_top + gate_overhang)
     mirror("poly", 0.645, -0.48, 0.915, -0.15)
     mirror("licon", 0.695, -0.40, 0.865, -0.23)
@@ -348,8 +344,8 @@ x = first_cell
 for bit in range(16):
     cell(x, cell_pitch, bit, flip=bit % 2 == 1)
     x += cell_pitch
-cell(x, cell_pitch + replica_extra, None, flip=False, replica=True)
-last_cell = x + cell_pitch + replica_extra
+cell(x, cell_pitch, None, flip=False, replica=True)
+last_cell = x + cell_pitch
 dummy(first_cell, flip=False)
 dummy(last_cell, flip=True)
 array_left, array_right = first_cell - 1.035, last_cell + 1.035

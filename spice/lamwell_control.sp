@@ -116,29 +116,30 @@ crpw rpw vss 65f
 * n-well detector
 * The lvt follower pulls nwx down with rnw once rnw is within about one lvt threshold of vdd.
 * nwx then sits near 0.2 V at ss_cold, too close to vdd for a pfet gate, so nwx only releases
-* an nfet and the pull-up of nwok takes its full gate drive from actn. The p-well needs no
-* detector because its switch to vss is an nfet with full gate drive.
+* an nfet and the pull-up of nwok takes its full gate drive from actn.
 xnd0 vdd rnw nwx vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pull-down only during an access
-xnd1 nwx act vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* At l = 1 it held nwx at 0.69 V against the follower at ss_cold, and nwok rose before rnw moved.
+xnd1 nwx act vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ratioed stage, the nfet wins while nwx is above about 0.4 V
-xnd2 nwok nwx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnd2 nwok nwx vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xnd3 nwok actn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * word-line enable
 * No long pfet here, since one at l = 0.3 held wlen back by about 10 ns at ss_cold.
-* Two stages only, because each stage of a longer chain cost about 1 ns at ss_cold. nwok comes
-* last, so it drives the nfet next to the output. nwok follows the replica n-well alone, so wlen
-* can rise while the replica p-well is still near vnb.
-xwl0 nwok act wlx vdd vss lamwell_nand2 wn=3.0 wp=2.0
+* Two stages only, because each stage of a longer chain cost about 1 ns at ss_cold. The replica
+* p-well settles last, so the gate of its vss switch drives the nfet next to the output. That gate
+* swings from vnb to vdd, and the well follows it within about 0.3 ns at ss_cold.
+xwl0 rgatevss nwok act wlx vdd vss lamwell_nand3 wn=4.0 wp=2.0
 xwl3n wlen wlx vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwl3p wlen wlx vlate vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * delay-line start, reads only
-* The line starts with act, not wlen, so its fixed part runs while the wells swing. At 1.0 V the
-* pfet_01v8 logic of the line is several times slower than an lvt bitline, and started at wlen even
-* code 0 fired sae after the bitline had fully discharged. The replica read sets the code.
-xrd0 act weln rdx vdd vss lamwell_nand2 wp=1.68
+* The line starts at the clock edge, not at wlen, so its fixed part runs while the wells swing. At
+* 1.0 V the pfet_01v8 logic of the line is several times slower than an lvt bitline, and started at
+* wlen even code 0 fired sae after the bitline had fully discharged. Taken from act it started 3 ns
+* after the edge at ss_cold, behind act's slow rise into the decoder. The replica read sets the code.
+xrd0 clk dqn weln rdx vdd vss lamwell_nand3 wn=2.0 wp=1.68
 xrd1 rdx rd_start vdd vss lamwell_inv wn=1.5 wp=4.0
 
 * column enables

@@ -39,8 +39,11 @@ xip1 nsb sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.17 ad=0.2436 as=0.2436 pd
 * With the unpadded replica bitline, sae at the low codes comes within a nanosecond of wlen at tt,
 * and a 1.68 um pull-up released force_n too late for the arm latch, so such a trial failed
 * whatever its swing. The wider stage lets force_n follow wlen by an nfet and one pfet edge.
-xwln wlen_b wlen vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwlp wlen_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.17 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* wlen rises slowly into its 16 rows at ss_cold, and the force pfets conduct only once wlen_b is
+* within about 0.1 V of vss, so a skewed inverter releases the force from the start of wlen. At
+* 1.0/0.84 the force ended 3 ns after wlen and set the kept code instead of the replica bitline.
+xwln wlen_b wlen vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwlp wlen_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfn0 force_n start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn1 force_n act force_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn2 force_x wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
