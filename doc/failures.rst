@@ -234,3 +234,28 @@ Control block pull-ups and the ss_cold read
    columns, latches, replica column and delay line, reads without error there (code 3, clk to dout
    18.6 ns), so the control block was put back and the macro reads 0.57 uA at ff_hot.
 
+
+N-well detector fired before the replica n-well moved
+   In the sense slice at ss_cold (sample 1, waveforms read) nwok rose 2.9 ns after the clock edge,
+   while the replica n-well was still at VPB and began to fall only at 5.3 ns. The l = 1 pull-down
+   of nwx held it at 0.69 V against the lvt follower, and the ratioed nwok stage let its pfet win at
+   that gate level, so wlen rose 1.4 ns before the replica p-well reached VSS. The pull-down is now
+   l = 4 and the ratioed nfet twice as wide, and wlen also waits for the gate of the replica's vss
+   switch, which the replica p-well follows within about 0.3 ns.
+
+Trial force set the kept code
+   Once the line started at the clock edge, the kept code at ss_cold did not move when the replica
+   cell's current was doubled (codes 4 to 6 over four samples either way). force_n, which holds
+   every trial failed until wlen, rose from 0.06 V at 9.5 ns to 0.87 V at 11.5 ns, 3 ns behind wlen,
+   because wlen rises slowly into its 16 rows and the force pfets conduct only once wlen_b is within
+   about 0.1 V of VSS. A trial passed only once its sae came after that, whatever its replica split.
+   The wlen_b inverter is now skewed to a 3 um nfet, so the force ends at the start of wlen, and the
+   slice at ss_cold keeps codes 4 and 5 with sae 1.1 to 2.1 ns behind a 100 mV data split.
+
+Delay line started 3 ns behind act
+   rd_start was the and of act and the write select, and act rises slowly into the decoder's 16
+   nand3 inputs at ss_cold (0.5 V at 1.5 ns, 0.9 V at 3 ns), so the line started 4.4 ns after the
+   clock edge. Its fixed part, one pair and the sae driver, takes 5.9 ns there, and code 0 fired sae
+   2.1 ns after a 100 mV data split, so calibration kept code 1 at every corner. The start is now a
+   nand3 of clk, the done latch and the write select, 1.5 ns after the edge at ss_cold, and the slice
+   keeps codes 5 and 6 at tt.
