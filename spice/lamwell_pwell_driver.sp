@@ -1,4 +1,4 @@
-.subckt lamwell_pwell_driver sel pw vdd vss vnb gatevss gatevnb
+.subckt lamwell_pwell_driver sel pw vdd vss vnb gatevss gatevnb hold
 
 * input inverter, vdd domain, sized for the selb edge into the shifter at ss_cold
 xip selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -38,4 +38,9 @@ xbnc loadb   outb    vnb vnb sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=
 * The vnb switch is sized to hold pw while nw swings through the tub junction.
 xsn pw gatevnb vnb vnb sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xss pw gatevss vss pw  sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* power-up hold
+* hold sits at vss while vdd is down, the only gate drive there is then, so the device is lvt and wide
+* enough to carry the tub junction's charge at the datasheet's vpb slew. Once vdd is up hold goes to vnb.
+xhold pw hold vnb vnb sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends lamwell_pwell_driver

@@ -7,11 +7,11 @@
 .subckt lamwell_row sel wlen
 + bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
-+ rbl rblb nw pw vdd vss vpb vnb
++ rbl rblb nw pw vdd vss vpb vnb hold
 
 * well and word-line drivers
 xnwell sel nw vdd vss vpb lamwell_nwell_driver
-xpwell sel pw vdd vss vnb gatevss gatevnb lamwell_pwell_driver
+xpwell sel pw vdd vss vnb gatevss gatevnb hold lamwell_pwell_driver
 xwl sel wlen wl nw vdd vss lamwell_wl_driver
 
 * cells, bit 0 nearest the word-line driver
