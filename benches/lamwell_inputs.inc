@@ -1,6 +1,6 @@
-* bench supplies: vpb and vnb ramp first, then vdd; start is high through the ramp
-vpb vpb 0 pwl(0 0 20n {vpb})
-vnb vnb 0 pwl(0 0 20n {vnb})
+* bench supplies in the datasheet's order (vnb, vpb, vdd), faster than its slew; start is high through the ramp
+vnb vnb 0 pwl(0 0 10n {vnb})
+vpb vpb 0 pwl(0 0 10n 0 30n {vpb})
 vdd vdd 0 pwl(0 0 30n 0 50n {vdd})
 
 * clock, first rising edge at 100 ns, 20 MHz, clock_edges pulses then stopped low

@@ -4,8 +4,8 @@ leakage: dormant macro and calibration logic, clock stopped low
 .include $ROOT/spice/lamwell.sp
 
 * well bias first, then vdd
-vpb vpb 0 pwl(0 0 20n {vpb})
-vnb vnb 0 pwl(0 0 20n {vnb})
+vnb vnb 0 pwl(0 0 10n {vnb})
+vpb vpb 0 pwl(0 0 10n 0 30n {vpb})
 vdd vdd 0 pwl(0 0 30n 0 50n {vdd})
 
 * the calibration logic as kit-cell transistors on a supply of its own

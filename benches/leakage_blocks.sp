@@ -107,54 +107,56 @@ csae sae vss 10f
 cpre pre_n vss 10f
 cwlen wlen vss 10f
 cact act vss 10f
+* p-well hold gate for power-up, on the rows' supply
+xwellhold vdd_rows vss vpb vnb hold lamwell_well_hold
 xrow0 sel0 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9
 + blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw0 pw0 vdd_rows
-+ vss vpb vnb lamwell_row
++ vss vpb vnb hold lamwell_row
 xrow1 sel1 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9
 + blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw1 pw1 vdd_rows
-+ vss vpb vnb lamwell_row
++ vss vpb vnb hold lamwell_row
 xrow2 sel2 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9
 + blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw2 pw2 vdd_rows
-+ vss vpb vnb lamwell_row
++ vss vpb vnb hold lamwell_row
 xrow3 sel3 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9
 + blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw3 pw3 vdd_rows
-+ vss vpb vnb lamwell_row
++ vss vpb vnb hold lamwell_row
 xrow4 sel4 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9
 + blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw4 pw4 vdd_rows
-+ vss vpb vnb lamwell_row
++ vss vpb vnb hold lamwell_row
 xrow5 sel5 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9
 + blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw5 pw5 vdd_rows
-+ vss vpb vnb lamwell_row
++ vss vpb vnb hold lamwell_row
 xrow6 sel6 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9
 + blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw6 pw6 vdd_rows
-+ vss vpb vnb lamwell_row
++ vss vpb vnb hold lamwell_row
 xrow7 sel7 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9
 + blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw7 pw7 vdd_rows
-+ vss vpb vnb lamwell_row
++ vss vpb vnb hold lamwell_row
 xrow8 sel8 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9
 + blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw8 pw8 vdd_rows
-+ vss vpb vnb lamwell_row
++ vss vpb vnb hold lamwell_row
 xrow9 sel9 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9
 + blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw9 pw9 vdd_rows
-+ vss vpb vnb lamwell_row
++ vss vpb vnb hold lamwell_row
 xrow10 sel10 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8
 + bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw10 pw10
-+ vdd_rows vss vpb vnb lamwell_row
++ vdd_rows vss vpb vnb hold lamwell_row
 xrow11 sel11 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8
 + bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw11 pw11
-+ vdd_rows vss vpb vnb lamwell_row
++ vdd_rows vss vpb vnb hold lamwell_row
 xrow12 sel12 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8
 + bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw12 pw12
-+ vdd_rows vss vpb vnb lamwell_row
++ vdd_rows vss vpb vnb hold lamwell_row
 xrow13 sel13 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8
 + bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw13 pw13
-+ vdd_rows vss vpb vnb lamwell_row
++ vdd_rows vss vpb vnb hold lamwell_row
 xrow14 sel14 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8
 + bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw14 pw14
-+ vdd_rows vss vpb vnb lamwell_row
++ vdd_rows vss vpb vnb hold lamwell_row
 xrow15 sel15 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8
 + bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw15 pw15
-+ vdd_rows vss vpb vnb lamwell_row
++ vdd_rows vss vpb vnb hold lamwell_row
 xtubp0 pw0 nw0 lamwell_tub_pw area=143 perim=112
 xtubs0 vss nw0 lamwell_tub_ps area=370 perim=143
 xtubp1 pw1 nw1 lamwell_tub_pw area=143 perim=112
@@ -190,8 +192,8 @@ xtubs15 vss nw15 lamwell_tub_ps area=370 perim=143
 .ends leakage_macro
 
 * well bias first, then the supplies
-vpb vpb 0 pwl(0 0 20n {vpb})
-vnb vnb 0 pwl(0 0 20n {vnb})
+vnb vnb 0 pwl(0 0 10n {vnb})
+vpb vpb 0 pwl(0 0 10n 0 30n {vpb})
 vcontrol vdd_control 0 pwl(0 0 30n 0 50n {vdd})
 vdecoder vdd_decoder 0 pwl(0 0 30n 0 50n {vdd})
 vdelay vdd_delay 0 pwl(0 0 30n 0 50n {vdd})

@@ -4,6 +4,7 @@ stress: supply ramp in datasheet order, then writes and reads on rows 0 and 1, a
 .include $ROOT/build/cal/lamwell_cal_cells.sp
 .include $ROOT/spice/lamwell_periphery.sp
 .include $ROOT/spice/lamwell_row.sp
+.include $ROOT/spice/lamwell_well_hold.sp
 
 * well bias first, then vdd
 vpb vpb 0 pwl(0 0 20n {vpb})
@@ -49,86 +50,89 @@ rd14 word1_bit d14 500
 xcal clk start rep_q code0 code1 code2 code3 cal_active ready cal_fail vdd 0 lamwell_cal_cells
 xper vdd 0 vpb vnb clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 start code0 code1 code2 code3 cal_active rep_q dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb lamwell_periphery
 
+* p-well hold gate for power-up
+xwellhold vdd 0 vpb vnb hold lamwell_well_hold
+
 * rows 0 to 2 with their cells
-xrow0 sel0 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw0 pw0 vdd 0 vpb vnb lamwell_row
-xrow1 sel1 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw1 pw1 vdd 0 vpb vnb lamwell_row
-xrow2 sel2 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw2 pw2 vdd 0 vpb vnb lamwell_row
+xrow0 sel0 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw0 pw0 vdd 0 vpb vnb hold lamwell_row
+xrow1 sel1 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw1 pw1 vdd 0 vpb vnb hold lamwell_row
+xrow2 sel2 wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw2 pw2 vdd 0 vpb vnb hold lamwell_row
 
 * rows 3 to 15: drivers only, with one row's word-line and well loads
 xnwd3 sel3 nw3 vdd 0 vpb lamwell_nwell_driver
-xpwd3 sel3 pw3 vdd 0 vnb gatevss3 gatevnb3 lamwell_pwell_driver
+xpwd3 sel3 pw3 vdd 0 vnb gatevss3 gatevnb3 hold lamwell_pwell_driver
 xwld3 sel3 wlen wl3 nw3 vdd 0 lamwell_wl_driver
 cwl3 wl3 0 25f
 cnw3 nw3 0 20f
 cpw3 pw3 0 20f
 xnwd4 sel4 nw4 vdd 0 vpb lamwell_nwell_driver
-xpwd4 sel4 pw4 vdd 0 vnb gatevss4 gatevnb4 lamwell_pwell_driver
+xpwd4 sel4 pw4 vdd 0 vnb gatevss4 gatevnb4 hold lamwell_pwell_driver
 xwld4 sel4 wlen wl4 nw4 vdd 0 lamwell_wl_driver
 cwl4 wl4 0 25f
 cnw4 nw4 0 20f
 cpw4 pw4 0 20f
 xnwd5 sel5 nw5 vdd 0 vpb lamwell_nwell_driver
-xpwd5 sel5 pw5 vdd 0 vnb gatevss5 gatevnb5 lamwell_pwell_driver
+xpwd5 sel5 pw5 vdd 0 vnb gatevss5 gatevnb5 hold lamwell_pwell_driver
 xwld5 sel5 wlen wl5 nw5 vdd 0 lamwell_wl_driver
 cwl5 wl5 0 25f
 cnw5 nw5 0 20f
 cpw5 pw5 0 20f
 xnwd6 sel6 nw6 vdd 0 vpb lamwell_nwell_driver
-xpwd6 sel6 pw6 vdd 0 vnb gatevss6 gatevnb6 lamwell_pwell_driver
+xpwd6 sel6 pw6 vdd 0 vnb gatevss6 gatevnb6 hold lamwell_pwell_driver
 xwld6 sel6 wlen wl6 nw6 vdd 0 lamwell_wl_driver
 cwl6 wl6 0 25f
 cnw6 nw6 0 20f
 cpw6 pw6 0 20f
 xnwd7 sel7 nw7 vdd 0 vpb lamwell_nwell_driver
-xpwd7 sel7 pw7 vdd 0 vnb gatevss7 gatevnb7 lamwell_pwell_driver
+xpwd7 sel7 pw7 vdd 0 vnb gatevss7 gatevnb7 hold lamwell_pwell_driver
 xwld7 sel7 wlen wl7 nw7 vdd 0 lamwell_wl_driver
 cwl7 wl7 0 25f
 cnw7 nw7 0 20f
 cpw7 pw7 0 20f
 xnwd8 sel8 nw8 vdd 0 vpb lamwell_nwell_driver
-xpwd8 sel8 pw8 vdd 0 vnb gatevss8 gatevnb8 lamwell_pwell_driver
+xpwd8 sel8 pw8 vdd 0 vnb gatevss8 gatevnb8 hold lamwell_pwell_driver
 xwld8 sel8 wlen wl8 nw8 vdd 0 lamwell_wl_driver
 cwl8 wl8 0 25f
 cnw8 nw8 0 20f
 cpw8 pw8 0 20f
 xnwd9 sel9 nw9 vdd 0 vpb lamwell_nwell_driver
-xpwd9 sel9 pw9 vdd 0 vnb gatevss9 gatevnb9 lamwell_pwell_driver
+xpwd9 sel9 pw9 vdd 0 vnb gatevss9 gatevnb9 hold lamwell_pwell_driver
 xwld9 sel9 wlen wl9 nw9 vdd 0 lamwell_wl_driver
 cwl9 wl9 0 25f
 cnw9 nw9 0 20f
 cpw9 pw9 0 20f
 xnwd10 sel10 nw10 vdd 0 vpb lamwell_nwell_driver
-xpwd10 sel10 pw10 vdd 0 vnb gatevss10 gatevnb10 lamwell_pwell_driver
+xpwd10 sel10 pw10 vdd 0 vnb gatevss10 gatevnb10 hold lamwell_pwell_driver
 xwld10 sel10 wlen wl10 nw10 vdd 0 lamwell_wl_driver
 cwl10 wl10 0 25f
 cnw10 nw10 0 20f
 cpw10 pw10 0 20f
 xnwd11 sel11 nw11 vdd 0 vpb lamwell_nwell_driver
-xpwd11 sel11 pw11 vdd 0 vnb gatevss11 gatevnb11 lamwell_pwell_driver
+xpwd11 sel11 pw11 vdd 0 vnb gatevss11 gatevnb11 hold lamwell_pwell_driver
 xwld11 sel11 wlen wl11 nw11 vdd 0 lamwell_wl_driver
 cwl11 wl11 0 25f
 cnw11 nw11 0 20f
 cpw11 pw11 0 20f
 xnwd12 sel12 nw12 vdd 0 vpb lamwell_nwell_driver
-xpwd12 sel12 pw12 vdd 0 vnb gatevss12 gatevnb12 lamwell_pwell_driver
+xpwd12 sel12 pw12 vdd 0 vnb gatevss12 gatevnb12 hold lamwell_pwell_driver
 xwld12 sel12 wlen wl12 nw12 vdd 0 lamwell_wl_driver
 cwl12 wl12 0 25f
 cnw12 nw12 0 20f
 cpw12 pw12 0 20f
 xnwd13 sel13 nw13 vdd 0 vpb lamwell_nwell_driver
-xpwd13 sel13 pw13 vdd 0 vnb gatevss13 gatevnb13 lamwell_pwell_driver
+xpwd13 sel13 pw13 vdd 0 vnb gatevss13 gatevnb13 hold lamwell_pwell_driver
 xwld13 sel13 wlen wl13 nw13 vdd 0 lamwell_wl_driver
 cwl13 wl13 0 25f
 cnw13 nw13 0 20f
 cpw13 pw13 0 20f
 xnwd14 sel14 nw14 vdd 0 vpb lamwell_nwell_driver
-xpwd14 sel14 pw14 vdd 0 vnb gatevss14 gatevnb14 lamwell_pwell_driver
+xpwd14 sel14 pw14 vdd 0 vnb gatevss14 gatevnb14 hold lamwell_pwell_driver
 xwld14 sel14 wlen wl14 nw14 vdd 0 lamwell_wl_driver
 cwl14 wl14 0 25f
 cnw14 nw14 0 20f
 cpw14 pw14 0 20f
 xnwd15 sel15 nw15 vdd 0 vpb lamwell_nwell_driver
-xpwd15 sel15 pw15 vdd 0 vnb gatevss15 gatevnb15 lamwell_pwell_driver
+xpwd15 sel15 pw15 vdd 0 vnb gatevss15 gatevnb15 hold lamwell_pwell_driver
 xwld15 sel15 wlen wl15 nw15 vdd 0 lamwell_wl_driver
 cwl15 wl15 0 25f
 cnw15 nw15 0 20f

@@ -1,5 +1,6 @@
 wells: one drawn row, sel to both wells and dormant leakage
 .include $ROOT/spice/lamwell_row.sp
+.include $ROOT/spice/lamwell_well_hold.sp
 .include $ROOT/spice/lamwell_tub.sp
 .include $ROOT/spice/lamwell_inv.sp
 
@@ -51,7 +52,10 @@ rblb15 blb15 vdd 2k
 rrbl rbl vdd 2k
 rrblb rblb vdd 2k
 
-xrow sel wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw pw vdd 0 vpb vnb lamwell_row
+* p-well hold gate for power-up
+xwellhold vdd 0 vpb vnb hold lamwell_well_hold
+
+xrow sel wlen bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb nw pw vdd 0 vpb vnb hold lamwell_row
 xtubp pw nw lamwell_tub_pw area=143 perim=112
 xtubs 0 nw lamwell_tub_ps area=370 perim=143
 

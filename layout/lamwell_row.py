@@ -158,6 +158,7 @@ x = place(x, [
     ("n", 0.18, 0.84, 1, "vnb", "p_outb", "p_loadb"),
     ("n", 0.15, 2.0, 2, "vnb", "p_gatevnb", "pw"),
 ])
+x = place(x, [("n", 0.15, 2.0, 4, "vnb", "hold", "pw")], lvt=True)
 vnb_nwell_left = x - 0.3
 # contacts at both ends, so no n-diff of the tub is 15 um from one (LU.2.1)
 vnb_stripe_right = vnb_nwell_left - nwell_to_ptap
@@ -420,7 +421,7 @@ for x, low, high, net in straps:
     low, high = min(low, y - 0.16), max(high, y + 0.16)
     rect("met1", x - via_pad / 2, low, x + via_pad / 2, high)
     square("via1", x, y, via)
-for net in ("sel", "wlen", "vpb", "vnb"):
+for net in ("sel", "wlen", "vpb", "vnb", "hold"):
     label("met2_label", net, spans[net][0], track_of[net])
 
 out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lamwell_row.gds")

@@ -106,7 +106,7 @@ xrsl0 vdd rsel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xrsl1 vss rsel vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 crsel rsel vss 22f
 xrnw rsel rnw vdd vss vpb lamwell_nwell_driver
-xrpw rsel rpw vdd vss vnb rgatevss rgatevnb lamwell_pwell_driver
+xrpw rsel rpw vdd vss vnb rgatevss rgatevnb vnb lamwell_pwell_driver
 xrtubp rpw rnw lamwell_tub_pw area=143 perim=112
 xrtubs vss rnw lamwell_tub_ps area=370 perim=143
 * well wiring of the drawn row as extracted (100 fF on nw, 50 fF on pw) and its cells' junctions
