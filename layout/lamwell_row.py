@@ -68,6 +68,8 @@ low_tracks = [-1.26 - track_pitch * n for n in range(10)]
 free_tracks = [0.17, 1.07, 1.47, 1.87] + [3.52 + track_pitch * n for n in range(8)] + low_tracks
 # p-well driver nets, each a free track away from the others and from sel, which move against them
 pinned_tracks = {"p_outa": low_tracks[0], "sel": low_tracks[2], "p_outb": low_tracks[4], "p_selb": low_tracks[6], "p_loadb": low_tracks[8]}
+# the vnb switch gate two tracks from the vss switch gate, whose edges kicked it past both rails
+pinned_tracks["p_gatevnb"] = free_tracks[3]
 
 straps = []  # (x, y low, y high, net): vertical met1 that meets its net's met2 track
 
@@ -149,8 +151,8 @@ x = place(x, [
     ("n", 0.15, 0.42, 1, "vnb", "p_outa", "p_outb"),
 ])
 x = place(x, [
-    ("n", 0.15, 1.0, 1, "p_fasta", "sel", "p_outa"),
-    ("n", 0.15, 1.0, 1, "vss", "p_loadb", "p_fasta"),
+    ("n", 0.15, 1.0, 1, "p_fasta", "p_loadb", "p_outa"),
+    ("n", 0.15, 1.0, 1, "vss", "sel", "p_fasta"),
 ], lvt=True)
 x = place(x, [
     ("n", 0.15, 1.0, 1, "vnb", "p_outa", "p_gatevss"),
@@ -168,8 +170,8 @@ well_tap(vnb_stripe_left, -1.0, vnb_stripe_right, -0.59, "p", "vnb", [vnb_stripe
 x += 0.2
 well_tap(x, -0.205, x + 0.41, 0.205, "n", "vdd", [x + 0.205])
 x = place(x + 0.91, [
-    ("p", 0.15, 1.5, 1, "vdd", "sel", "p_selb"),
-    ("p", 0.15, 2.0, 1, "vdd", "sel", "p_outa"),
+    ("p", 0.15, 0.84, 1, "vdd", "sel", "p_selb"),
+    ("p", 0.15, 1.0, 1, "vdd", "sel", "p_outa"),
     ("p", 0.18, 2.0, 4, "vdd", "p_selb", "p_outb"),
     ("p", 0.2, 2.0, 2, "vdd", "p_outa", "p_gatevss"),
     ("p", 0.2, 2.0, 1, "vdd", "p_gatevss", "p_gatevnb"),
