@@ -6,28 +6,28 @@ stress: supply ramp in datasheet order, then writes and reads on rows 0 and 1, a
 .include $ROOT/spice/lamwell_row.sp
 .include $ROOT/spice/lamwell_well_hold.sp
 
-* supplies in the datasheet's order: vnb, then vpb at its largest slew of 0.2 V/us, then vdd
+* supplies in the datasheet's order: vnb, then vpb at its largest slew of 0.1 V/us, then vdd
 vnb vnb 0 pwl(0 0 0.5u {vnb})
-vpb vpb 0 pwl(0 0 1u 0 9u {vpb})
-vdd vdd 0 pwl(0 0 10.03u 0 10.05u {vdd})
+vpb vpb 0 pwl(0 0 1u 0 17u {vpb})
+vdd vdd 0 pwl(0 0 18.03u 0 18.05u {vdd})
 
 * clock, first rising edge 50 ns after vdd, six edges, then stopped low
-vclk clk_src 0 pulse(0 {vdd} 10.1u 100p 100p 24.9n 50n 6)
+vclk clk_src 0 pulse(0 {vdd} 18.1u 100p 100p 24.9n 50n 6)
 rclk clk_src clk 200
 
 * pins change 1 ns after an edge and are latched at the next one, 100 ps edges through 500 ohm
 * writes of 0xaaaa to word 0 and 0x5555 to word 1, then reads of both, start high until 251 ns after vdd
-vstart start_src 0 pwl(0 {vdd} 10.301u {vdd} 10.3011u 0)
+vstart start_src 0 pwl(0 {vdd} 18.301u {vdd} 18.3011u 0)
 rstart start_src start 500
-vwe we_src 0 pwl(0 0 10.101u 0 10.1011u {vdd} 10.201u {vdd} 10.2011u 0)
+vwe we_src 0 pwl(0 0 18.101u 0 18.1011u {vdd} 18.201u {vdd} 18.2011u 0)
 rwe we_src we 500
-va0 a0_src 0 pwl(0 0 10.151u 0 10.1511u {vdd} 10.201u {vdd} 10.2011u 0 10.251u 0 10.2511u {vdd} 10.301u {vdd} 10.3011u 0)
+va0 a0_src 0 pwl(0 0 18.151u 0 18.1511u {vdd} 18.201u {vdd} 18.2011u 0 18.251u 0 18.2511u {vdd} 18.301u {vdd} 18.3011u 0)
 ra0 a0_src a0 500
 vlow pin_low 0 0
 ra1 pin_low a1 500
 ra2 pin_low a2 500
 ra3 pin_low a3 500
-vword0 word0_bit 0 pwl(0 0 10.101u 0 10.1011u {vdd} 10.151u {vdd} 10.1511u 0)
+vword0 word0_bit 0 pwl(0 0 18.101u 0 18.1011u {vdd} 18.151u {vdd} 18.1511u 0)
 rd1 word0_bit d1 500
 rd3 word0_bit d3 500
 rd5 word0_bit d5 500
@@ -36,7 +36,7 @@ rd9 word0_bit d9 500
 rd11 word0_bit d11 500
 rd13 word0_bit d13 500
 rd15 word0_bit d15 500
-vword1 word1_bit 0 pwl(0 0 10.151u 0 10.1511u {vdd} 10.201u {vdd} 10.2011u 0)
+vword1 word1_bit 0 pwl(0 0 18.151u 0 18.1511u {vdd} 18.201u {vdd} 18.2011u 0)
 rd0 word1_bit d0 500
 rd2 word1_bit d2 500
 rd4 word1_bit d4 500
@@ -232,7 +232,7 @@ cfail cal_fail 0 20f
 * Start from every node at 0 V, as at a real power-up. With all supplies at 0 V the wells float, and an
 * operating point leaves them at a few hundred mV with currents flowing, which the transient then
 * relaxes in femtosecond steps.
-tran 1n 10.36u 0 5n uic
+tran 1n 18.36u 0 5n uic
 set filetype=ascii
 write stress.raw
 .endc

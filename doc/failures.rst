@@ -234,3 +234,40 @@ Control block pull-ups and the ss_cold read
    columns, latches, replica column and delay line, reads without error there (code 3, clk to dout
    18.6 ns), so the control block was put back and the macro reads 0.57 uA at ff_hot.
 
+
+Floating p-wells at power-up
+   While VDD was still 0 the p-well drivers had no gate drive, so every p-well floated up 0.34 to
+   0.48 V through its tub junction as VPB ramped and forward-biased the n+ at VSS in it. When VDD
+   arrived the drivers snapped the wells to VNB, and the step coupled into the low nodes of dormant
+   cells, so a cell pull-up saw 1.835 V from gate to body at ss_cold in the stress bench. Each p-well
+   driver now carries an lvt hold device from pw to vnb whose gate sits at VSS until VDD is up, and
+   the supplies come up in the order VNB, VPB at no more than 0.1 V/us, VDD.
+
+Hold gate lost at ff_hot
+   The first hold gate generator took the gate to VSS through a long nfet driven by a VPB-domain flag,
+   and to VNB through a long nfet driven by VDD. During the VNB ramp VPB and VDD are both 0, so the
+   flag was low while the nfet to VNB had 0.5 V of gate drive, and at ff_hot it took the hold gate to
+   VNB before VPB rose. The p-well then drifted up to -0.24 V, and the n-well, which only follows VPB
+   once a pfet turns on near 0.6 V, lifted it to 0.16 V as it caught up (schematic row alone, VNB in
+   1 us, VPB at 0.2 V/us). Once VDD was up, the pull-up, with its source at VNB and its gate at VSS,
+   leaked 30 nA. The generator is now a latch between VSS and VNB that the VNB ramp sets with the gate
+   at VSS and VDD flips, so every device that is off in either state has no gate drive.
+
+Hold gate dragged down by the vnb ramp
+   In the stress bench the latch came up wrong at ss_cold. The hold devices' gates couple the hold net
+   to VNB, about 0.2 pF over 16 rows, and the keeper, a pfet with at most 0.5 V of drive, could not
+   follow the VNB ramp, so hold fell to -0.35 V with VNB and enable stopped at -0.30 V. The hold devices
+   were then nearly off, and the n-well's catch-up lifted every p-well to 0.53 to 0.61 V, 16 bad wells.
+   When VDD arrived the drivers snapped the p-wells to VNB, and a cell pull-up saw 1.8006 V from gate to
+   body. A 20/12 nfet in accumulation now ties hold to VSS, which holds it within 85 mV of VSS through
+   the ramp, and the VPB slew was halved to 0.1 V/us, at which the p-well of a schematic row stays below
+   0 V through the n-well's catch-up at ss_cold (0.15 V at 0.2 V/us).
+
+P-well shifter nodes past the rails
+   The shifter's switching edges pushed its own nodes up to 114 mV above VDD and 102 mV below VNB at
+   ss_cold (wells bench, extracted row). The largest were on gatevnb, whose metal 2 track ran beside
+   gatevss over 20 um (2.2 fF), so each gatevss edge kicked it before its buffer could hold it. The
+   gatevnb track now sits two tracks away, with the static hold net between. The sel device of the
+   fast outa stack moved to its vss side, so its node no longer floats at VNB when sel falls, and the
+   pull-ups on sel (xpa) and of the input inverter (xip) were made smaller, which cuts the overlap
+   charge on outa and slows the selb rise that kicked outb.

@@ -164,7 +164,13 @@ rows of the macro load the bitlines with their extracted wiring too.
 | VPB | supply | 1.6 V | n-well bias of dormant rows |
 | VNB | supply | -0.5 V | p-well bias of dormant rows |
 
-VPB and VNB must come up before VDD and go down after it.
+The supplies come up in the order VNB, VPB, VDD and go down in the reverse order. VNB must be at
+its full -0.5 V before VPB starts to rise, VPB must rise no faster than 0.1 V/us, and VDD follows once
+VPB has settled. While VDD is still low the p-well drivers have no gate drive, so every row holds its
+p-well at VNB through an lvt nfet whose gate (hold) sits at VSS. A small latch between VSS and VNB
+(lamwell_well_hold) keeps hold there until VDD arrives and then takes it to VNB, so the device never
+loads a selected p-well. That device carries the tub junction's charge only up to the stated VPB slew.
+The stress bench ramps the supplies in this order at that slew.
 
 addr, din and we are latched by latches that close on the rising edge of clk. Against the 50% point
 of the clk pin, they need a setup time of 2.6 ns and a hold time of 0.0 ns over the five corners
