@@ -151,8 +151,8 @@ x = place(x, [
     ("n", 0.15, 0.42, 1, "vnb", "p_outa", "p_outb"),
 ])
 x = place(x, [
-    ("n", 0.15, 1.0, 1, "p_fasta", "p_loadb", "p_outa"),
-    ("n", 0.15, 1.0, 1, "vss", "sel", "p_fasta"),
+    ("n", 0.15, 1.0, 1, "p_fasta", "sel", "p_outa"),
+    ("n", 0.15, 1.0, 1, "vss", "p_loadb", "p_fasta"),
 ], lvt=True)
 x = place(x, [
     ("n", 0.15, 1.0, 1, "vnb", "p_outa", "p_gatevss"),

@@ -19,10 +19,9 @@ xcb outb outa vnb vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * fast first edge of outa
 * sel pulls outa to vss at once, so gatevss starts to rise before outb has climbed. The stack opens
 * when loadb falls behind outb, and the latch takes outa on to vnb. lvt because the pair sits at
-* 0.5 V of reverse body bias in the vnb tub. The sel device is on the vss side, so its gate edges
-* land on a node that stays near vss instead of kicking one that sits at vnb.
-xfa outa loadb fasta vnb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfb fasta sel vss vnb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5 V of reverse body bias in the vnb tub.
+xfa outa sel  fasta vnb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb fasta loadb vss vnb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switch gate buffers, vnb..vdd
 * gatevnb follows gatevss, so pw is never left floating while nw swings and couples into it
