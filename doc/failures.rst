@@ -267,9 +267,10 @@ P-well shifter nodes past the rails
    The shifter's switching edges pushed its own nodes up to 114 mV above VDD and 102 mV below VNB at
    ss_cold (wells bench, extracted row). The largest were on gatevnb, whose metal 2 track ran beside
    gatevss over 20 um (2.2 fF), so each gatevss edge kicked it before its buffer could hold it. The
-   gatevnb track now sits two tracks away, with the static hold net between. The pull-ups on sel (xpa)
-   and of the input inverter (xip) were made smaller, which cuts the overlap charge on outa and slows
-   the selb rise that kicked outb. Moving the sel device of the fast outa stack to its vss side kept
-   fasta off VNB as well (76 mV below VNB at most, pw_ns 3.57 ns at ss_cold), but with loadb on the
-   outa side fasta sat near 0.6 V in a dormant row, and the row leaked 6.15 nA at ff_hot against
-   5.44 nA before, so the stack keeps its old order.
+   gatevnb track now sits two tracks away, with the static hold net between, which brought the figures
+   to 93 and 90 mV. What is left comes from the sel and selb edges through the overlap of the devices
+   that they drive (outa, outb and the fast stack's middle node fasta). Moving the sel device of the
+   fast stack to its vss side kept fasta off VNB (76 mV below VNB at most), but fasta then sat near
+   0.6 V in a dormant row and the row leaked 6.15 nA at ff_hot against 5.44 nA before, so the stack
+   keeps its old order. Halving the sel pull-up (xpa) and the input inverter's pull-up (xip) moved
+   neither figure by more than 4 mV at ss_cold and raised the ff_hot ones, so both keep their widths.

@@ -170,8 +170,8 @@ well_tap(vnb_stripe_left, -1.0, vnb_stripe_right, -0.59, "p", "vnb", [vnb_stripe
 x += 0.2
 well_tap(x, -0.205, x + 0.41, 0.205, "n", "vdd", [x + 0.205])
 x = place(x + 0.91, [
-    ("p", 0.15, 0.84, 1, "vdd", "sel", "p_selb"),
-    ("p", 0.15, 1.0, 1, "vdd", "sel", "p_outa"),
+    ("p", 0.15, 1.5, 1, "vdd", "sel", "p_selb"),
+    ("p", 0.15, 2.0, 1, "vdd", "sel", "p_outa"),
     ("p", 0.18, 2.0, 4, "vdd", "p_selb", "p_outb"),
     ("p", 0.2, 2.0, 2, "vdd", "p_outa", "p_gatevss"),
     ("p", 0.2, 2.0, 1, "vdd", "p_gatevss", "p_gatevnb"),

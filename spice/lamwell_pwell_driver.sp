@@ -1,15 +1,14 @@
 .subckt lamwell_pwell_driver sel pw vdd vss vnb gatevss gatevnb hold
 
-* input inverter, vdd domain
-* The pull-up is small to slow the rise of selb, whose overlap charge through xpb kicked outb above vdd.
-xip selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* input inverter, vdd domain, sized for the selb edge into the shifter at ss_cold
+xip selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xin selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * level shifter to vnb..vdd, nmos in an isolated p-well at vnb
 * Leg a's series nmos shares its gate with the leg's pmos, so that pmos never fights a pull-down
 * with vss - vnb of gate drive. Leg b holds outb at vnb straight from outa, because a series device
 * there let selb kick the floating leg below vnb.
-xpa outa sel  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa outa sel  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xla outa sel  mida vnb sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xca mida outb vnb vnb sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * wide at l = 0.18 because it sets the rise of outb at ss_cold, and at 0.18 it leaks little
