@@ -4,7 +4,7 @@ wells: one drawn row, sel to both wells and dormant leakage
 .include $ROOT/spice/lamwell_tub.sp
 .include $ROOT/spice/lamwell_inv.sp
 
-* supplies in the datasheet's order
+* supplies in the datasheet's order, faster than its vpb slew because this bench does not judge the ramp
 vnb vnb 0 pwl(0 0 10n {vnb})
 vpb vpb 0 pwl(0 0 10n 0 30n {vpb})
 vdd vdd 0 pwl(0 0 30n 0 50n {vdd})

@@ -1,9 +1,8 @@
 .subckt lamwell_well_hold vdd vss vpb vnb hold
 
-* latch from vss to vnb, set by the vnb ramp with hold at vss and flipped by vdd
-* Every gate here sits between vnb and vss while vdd is down, so the setting side (xset) is lvt and
-* stronger than the pull-down that it races (xclear). The pull-up of hold then has 0.5 V of drive,
-* enough against the off leakage that it holds off.
+* hold latch between vss and vnb
+* While vdd is down every gate here lies between vnb and vss. The vnb ramp sets the latch with hold at
+* vss, because xset is lvt and drives a small node, and vdd flips it through xenable.
 xset enable hold vnb vnb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenable enable vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkeep hold enable vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
