@@ -273,4 +273,6 @@ P-well shifter nodes past the rails
    fast stack to its vss side kept fasta off VNB (76 mV below VNB at most), but fasta then sat near
    0.6 V in a dormant row and the row leaked 6.15 nA at ff_hot against 5.44 nA before, so the stack
    keeps its old order. Halving the sel pull-up (xpa) and the input inverter's pull-up (xip) moved
-   neither figure by more than 4 mV at ss_cold and raised the ff_hot ones, so both keep their widths.
+   neither figure by more than 4 mV at ss_cold, and at ff_hot traded 8 mV less above VDD for 9 mV more
+   below VNB, so both keep their widths. At ff_hot the largest kick is on outa as sel rises, through the
+   overlap of xpa, xla and xfa, and the figures stay at 119 and 77 mV (115 and 75 mV before).
