@@ -229,8 +229,8 @@ cready ready 0 20f
 cfail cal_fail 0 20f
 
 .control
-* The time step is capped at 20 ns, because at 5 ns the ramp alone gave 3,700 points and the ascii raw
-* file outgrew what the scan can read in memory. Every edge after the ramp is still set by the error control.
+* The time step is capped at 20 ns, because at 5 ns the ramp alone gave about 3,600 points and the scan
+* of the 1.1 GB ascii raw file ran out of memory. The edges after the ramp are still set by the error control.
 * Start from every node at 0 V, as at a real power-up. With all supplies at 0 V the wells float, and an
 * operating point leaves them at a few hundred mV with currents flowing, which the transient then
 * relaxes in femtosecond steps.
