@@ -229,12 +229,12 @@ cready ready 0 20f
 cfail cal_fail 0 20f
 
 .control
-* The time step is capped at 20 ns, because at 5 ns the ramp alone gave about 3,600 points and the scan
+* The time step is capped at 10 ns, because at 5 ns the ramp alone gave about 3,600 points and the scan
 * of the 1.1 GB ascii raw file ran out of memory. The edges after the ramp are still set by the error control.
 * Start from every node at 0 V, as at a real power-up. With all supplies at 0 V the wells float, and an
 * operating point leaves them at a few hundred mV with currents flowing, which the transient then
 * relaxes in femtosecond steps.
-tran 1n 18.36u 0 20n uic
+tran 1n 18.36u 0 10n uic
 set filetype=ascii
 write stress.raw
 .endc
