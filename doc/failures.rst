@@ -261,7 +261,9 @@ Hold gate dragged down by the vnb ramp
    When VDD arrived the drivers snapped the p-wells to VNB, and a cell pull-up saw 1.8006 V from gate to
    body. A 20/12 nfet in accumulation now ties hold to VSS, which holds it within 85 mV of VSS through
    the ramp, and the VPB slew was halved to 0.1 V/us, at which the p-well of a schematic row stays below
-   0 V through the n-well's catch-up at ss_cold (0.15 V at 0.2 V/us).
+   0 V through the n-well's catch-up at ss_cold (0.15 V at 0.2 V/us). In the stress bench at ss_cold the
+   p-wells of the three rows with cells now peak at 19 mV, when their n-wells catch up near VPB = 1.1 V,
+   and every p-well is at VNB when VDD arrives.
 
 P-well shifter nodes past the rails
    The shifter's switching edges pushed its own nodes up to 114 mV above VDD and 102 mV below VNB at
