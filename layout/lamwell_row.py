@@ -68,6 +68,8 @@ low_tracks = [-1.26 - track_pitch * n for n in range(10)]
 free_tracks = [0.17, 1.07, 1.47, 1.87] + [3.52 + track_pitch * n for n in range(8)] + low_tracks
 # p-well driver nets, each a free track away from the others and from sel, which move against them
 pinned_tracks = {"p_outa": low_tracks[0], "sel": low_tracks[2], "p_outb": low_tracks[4], "p_selb": low_tracks[6], "p_loadb": low_tracks[8]}
+# the vnb switch gate two tracks from the vss switch gate, whose edges kicked it past both rails
+pinned_tracks["p_gatevnb"] = free_tracks[3]
 
 straps = []  # (x, y low, y high, net): vertical met1 that meets its net's met2 track
 
@@ -158,6 +160,7 @@ x = place(x, [
     ("n", 0.18, 0.84, 1, "vnb", "p_outb", "p_loadb"),
     ("n", 0.15, 2.0, 2, "vnb", "p_gatevnb", "pw"),
 ])
+x = place(x, [("n", 0.15, 2.0, 4, "vnb", "hold", "pw")], lvt=True)
 vnb_nwell_left = x - 0.3
 # contacts at both ends, so no n-diff of the tub is 15 um from one (LU.2.1)
 vnb_stripe_right = vnb_nwell_left - nwell_to_ptap
@@ -416,7 +419,7 @@ for x, low, high, net in straps:
     low, high = min(low, y - 0.16), max(high, y + 0.16)
     rect("met1", x - via_pad / 2, low, x + via_pad / 2, high)
     square("via1", x, y, via)
-for net in ("sel", "wlen", "vpb", "vnb"):
+for net in ("sel", "wlen", "vpb", "vnb", "hold"):
     label("met2_label", net, spans[net][0], track_of[net])
 
 out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lamwell_row.gds")
