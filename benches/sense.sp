@@ -58,6 +58,8 @@ cobl15 bl15 0 3.5f
 coblb15 blb15 0 3.5f
 corbl rbl 0 3.5f
 corblb rblb 0 3.5f
+* and their word-line drivers' gates and wlen wire, about 17 fF a row in the extracted row
+cowlen wlen 0 240f
 
 * output loads
 cdout0 dout0 0 20f

@@ -35,30 +35,25 @@ xip0 ns s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.17 ad=0.4872 as=0.4872 pd=3
 xin1 nsb sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xip1 nsb sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.17 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* set and reset only while sae is high
-xsetn0 set_n nsb set_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsetn1 set_x sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* set only while sae is high, wide because set_n drives the output pull-up
+xsetn0 set_n nsb set_x vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsetn1 set_x sae vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsetp0 set_n nsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsetp1 set_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrstn0 rst_n ns rst_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrstn1 rst_x sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrstp0 rst_n ns vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrstp1 rst_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* set-reset latch, q is the read bit, wide pfets for the rising edges at ss_cold
-* One set or reset pfet is off in standby, so those are 0.16 long. The feedback pfets only hold a
-* state and are long and narrow, which also lets the set and reset edges flip the latch sooner.
-xqn0 q set_n q_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqn1 q_x qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqp0 q set_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.16 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqp1 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqbn0 qb rst_n qb_x vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqbn1 qb_x q vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqbp0 qb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.16 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqbp1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output driver, 20 fF, set and reset straight from the sense nodes
+* A set-reset latch ahead of the driver cost two pfet edges at ss_cold, about 1.5 ns of sae to dout.
+* Now set_n falling pulls dout up and ns with sae pulls it down, and a weak keeper holds dout
+* between reads. 7/0.165 pull-up: a held 0 on dout leaked 18 nA through the 6/0.15 one at ff_hot.
+xop dout set_n vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.165 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xon0 dout ns dout_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xon1 dout_x sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
-* output driver, 20 fF
-* 7/0.165 pull-up: a held 0 on dout leaked 18 nA through the 6/0.15 one at ff_hot
-xon dout qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xop dout qb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.165 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* keeper
+* The feedback devices are 4 um long, because at l = 1 the nfet held dout back against the pull-up
+* and a read of 1 took 4 ns to reach 90% at ss_cold.
+xkn doutk dout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkp doutk dout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn dout doutk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp dout doutk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lamwell_column

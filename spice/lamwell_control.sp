@@ -23,7 +23,7 @@ xhn1 hgb clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * weak, so clk pulls hg down without a fight, and hg has the whole low phase to return
 xhp0 hg hgb vpb vpb sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhp1 hgb hg vpb vpb sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhdr vlate hg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xhdr vlate hg vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * Cut off at 0 C, the rail was charged about 0.12 V above vdd by the header's gate-drain leakage and
 * forward-biased its pull-ups' sources, so a diode and a switch hold it near one threshold while clk
 * is low. Held at vss instead, it was kicked 0.1 V below vss by the falling header gate.
@@ -130,9 +130,11 @@ xnd3 nwok actn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * Two stages only, because each stage of a longer chain cost about 1 ns at ss_cold. The replica
 * p-well settles last, so the gate of its vss switch drives the nfet next to the output. That gate
 * swings from vnb to vdd, and the well follows it within about 0.3 ns at ss_cold.
-xwl0 rgatevss nwok act wlx vdd vss lamwell_nand3 wn=4.0 wp=2.0
+xwl0 rgatevss nwok act wlx vdd vss lamwell_nand3 wn=6.0 wp=2.0
 xwl3n wlen wlx vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwl3p wlen wlx vlate vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The 16 rows put about 0.3 pF on wlen, and at ss_cold the pull-up has about 0.1 V of overdrive,
+* so it is wide. At 20 um wlen took 7 ns from 10 to 90% in the macro, and the word line waited.
+xwl3p wlen wlx vlate vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * delay-line start, reads only
 * The line starts at the clock edge, not at wlen, so its fixed part runs while the wells swing. At
