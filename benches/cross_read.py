@@ -19,6 +19,21 @@ SLICE = ROOT / "benches" / "cross_read.inc"
 SAVES = ("v(vdd) v(clk) v(xper.sae) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(code3) "
          "v(bl0) v(blb0) v(bl15) v(blb15) " + " ".join(f"v(dout{bit})" for bit in range(16)))
 
+# the code pins at one time point; code_found is 0 when a pin has no value there
+CODE_READOUT = """let code = 0
+let code_found = 1
+let bit = 0
+while bit lt 4
+  let level = -99
+  meas tran level find v(code{{$&bit}}) at=$&SAMPLE
+  if level lt -1
+    let code_found = 0
+  end
+  let code = code + (level gt half)*2^bit
+  let bit = bit + 1
+end
+"""
+
 CALIBRATE = """
 .control
 save {saves}
@@ -34,17 +49,7 @@ let fail_level = -99
 meas tran ready_level find v(ready) at=$&late
 meas tran fail_level find v(cal_fail) at=$&late
 let calibrated = (tend gt stop - 1n) and (ready_level gt half) and (fail_level gt -1) and (fail_level lt half)
-let code = 0
-let bit = 0
-while bit lt 4
-  let level = -99
-  meas tran level find v(code{{$&bit}}) at=$&late
-  if level lt -1
-    let calibrated = 0
-  end
-  let code = code + (level gt half)*2^bit
-  let bit = bit + 1
-end
+""" + CODE_READOUT.replace("SAMPLE", "late") + """let calibrated = calibrated and code_found
 echo "result_supply = $&supply"
 echo "result_calibrated = $&calibrated"
 echo "result_code = $&code"
@@ -61,15 +66,7 @@ let tend = time[length(time) - 1]
 let half = v(vdd)[length(v(vdd)) - 1]/2
 let supply = 2*half
 let finished = tend gt stop - 1n
-let code = 0
-let bit = 0
-while bit lt 4
-  let level = -99
-  meas tran level find v(code{{$&bit}}) at=$&stop
-  let code = code + (level gt half)*2^bit
-  let bit = bit + 1
-end
-
+""" + CODE_READOUT.replace("SAMPLE", "stop") + """
 * dout 20 ns after each read edge; a failed measure counts as an error
 let errors = 0
 let split_min = 1
@@ -122,6 +119,7 @@ while check lt 2
 end
 echo "result_supply = $&supply"
 echo "result_finished = $&finished"
+echo "result_code_found = $&code_found"
 echo "result_code = $&code"
 echo "result_errors = $&errors"
 echo "result_split = $&split_min"
@@ -180,7 +178,7 @@ def main():
         read = simulate(folder, f"read_{read_at}", read_vdd, read_temp, code, READ)
         errors = int(read["errors"])
         # a slice that did not calibrate, or did not read with the kept code, has read nothing that counts
-        if not kept["calibrated"] or not read["finished"] or int(read["code"]) != code:
+        if not kept["calibrated"] or not read["finished"] or not read["code_found"] or int(read["code"]) != code:
             errors = 32
         total += errors
         split = min(split, read["split"])

@@ -3,8 +3,10 @@
 
 Every simulation of a run has a folder of its own holding the deck (run.sp),
 written when the run starts, and its log (run.log), written until it ends, so
-the run took the time between the two. Each simulation uses one thread, so the
-sum over runs is the run's cost in core-minutes.
+the run took the time between the two. A bench that runs a command of its own
+leaves the command line (command.log.cmd) and its log (command.log) instead.
+Each simulation uses one thread, so the sum over runs is the run's cost in
+core-minutes.
 """
 import argparse
 import sys
@@ -13,6 +15,8 @@ from pathlib import Path
 
 def run_seconds(folder):
     deck, log = folder / "run.sp", folder / "run.log"
+    if not deck.exists() and (folder / "command.log.cmd").exists():
+        deck, log = folder / "command.log.cmd", folder / "command.log"
     for path in (deck, log):
         if not path.is_file():
             raise ValueError(f"{folder}: no {path.name}")

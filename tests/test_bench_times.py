@@ -16,6 +16,13 @@ def make_run(folder, start, seconds):
         os.utime(folder / name, (stamp, stamp))
 
 
+def make_command_run(folder, start, seconds):
+    folder.mkdir(parents=True)
+    for name, stamp in (("command.log.cmd", start), ("command.log", start + seconds)):
+        (folder / name).write_text("")
+        os.utime(folder / name, (stamp, stamp))
+
+
 def times(spec):
     return subprocess.run([sys.executable, str(SCRIPT), str(spec)], capture_output=True, text=True)
 
@@ -57,3 +64,21 @@ def test_missing_folder_fails(tmp_path):
     result = times(tmp_path / "nowhere")
     assert result.returncode != 0
     assert "no such folder" in result.stderr
+
+
+def test_command_bench(tmp_path):
+    make_command_run(tmp_path / "cross_read" / "ss_cold_sample_1", 0, 900)
+    make_run(tmp_path / "sense" / "tt_sample_1", 0, 120)
+    result = times(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = {line.split()[0]: line.split()[1:] for line in result.stdout.splitlines()[1:-1]}
+    assert lines["cross_read"] == ["1", "15.0", "15.0"]
+    assert "core_minutes = 17.0" in result.stdout
+
+
+def test_command_bench_without_log_fails(tmp_path):
+    make_command_run(tmp_path / "cross_read" / "ff_hot_sample_2", 0, 60)
+    (tmp_path / "cross_read" / "ff_hot_sample_2" / "command.log").unlink()
+    result = times(tmp_path)
+    assert result.returncode != 0
+    assert "no command.log" in result.stderr
