@@ -23,6 +23,9 @@ xhn1 hgb clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * weak, so clk pulls hg down without a fight, and hg has the whole low phase to return
 xhp0 hg hgb vpb vpb sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhp1 hgb hg vpb vpb sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hgb floats low for a moment when clkb falls, and the overlap of xhn1 kicked it about 0.2 V below vss,
+* which put 1.816 V from gate to source on xhp0 at ff_hot. An nfet as a capacitor holds the kick down.
+xhcap vss hgb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhdr vlate hg vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * Cut off at 0 C, the rail was charged about 0.12 V above vdd by the header's gate-drain leakage and
 * forward-biased its pull-ups' sources, so a diode and a switch hold it near one threshold while clk
