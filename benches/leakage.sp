@@ -79,9 +79,9 @@ cdout15 dout15 0 20f
 .ic v(xmacro.xrow14.xc0_q)=0 v(xmacro.xrow14.xc0_qb)=0.2 v(xmacro.xrow14.xc1_q)=0.2 v(xmacro.xrow14.xc1_qb)=0 v(xmacro.xrow14.xc2_q)=0 v(xmacro.xrow14.xc2_qb)=0.2 v(xmacro.xrow14.xc3_q)=0.2 v(xmacro.xrow14.xc3_qb)=0 v(xmacro.xrow14.xc4_q)=0 v(xmacro.xrow14.xc4_qb)=0.2 v(xmacro.xrow14.xc5_q)=0.2 v(xmacro.xrow14.xc5_qb)=0 v(xmacro.xrow14.xc6_q)=0 v(xmacro.xrow14.xc6_qb)=0.2 v(xmacro.xrow14.xc7_q)=0.2 v(xmacro.xrow14.xc7_qb)=0 v(xmacro.xrow14.xc8_q)=0 v(xmacro.xrow14.xc8_qb)=0.2 v(xmacro.xrow14.xc9_q)=0.2 v(xmacro.xrow14.xc9_qb)=0 v(xmacro.xrow14.xc10_q)=0 v(xmacro.xrow14.xc10_qb)=0.2 v(xmacro.xrow14.xc11_q)=0.2 v(xmacro.xrow14.xc11_qb)=0 v(xmacro.xrow14.xc12_q)=0 v(xmacro.xrow14.xc12_qb)=0.2 v(xmacro.xrow14.xc13_q)=0.2 v(xmacro.xrow14.xc13_qb)=0 v(xmacro.xrow14.xc14_q)=0 v(xmacro.xrow14.xc14_qb)=0.2 v(xmacro.xrow14.xc15_q)=0.2 v(xmacro.xrow14.xc15_qb)=0
 .ic v(xmacro.xrow15.xc0_q)=0.2 v(xmacro.xrow15.xc0_qb)=0 v(xmacro.xrow15.xc1_q)=0 v(xmacro.xrow15.xc1_qb)=0.2 v(xmacro.xrow15.xc2_q)=0.2 v(xmacro.xrow15.xc2_qb)=0 v(xmacro.xrow15.xc3_q)=0 v(xmacro.xrow15.xc3_qb)=0.2 v(xmacro.xrow15.xc4_q)=0.2 v(xmacro.xrow15.xc4_qb)=0 v(xmacro.xrow15.xc5_q)=0 v(xmacro.xrow15.xc5_qb)=0.2 v(xmacro.xrow15.xc6_q)=0.2 v(xmacro.xrow15.xc6_qb)=0 v(xmacro.xrow15.xc7_q)=0 v(xmacro.xrow15.xc7_qb)=0.2 v(xmacro.xrow15.xc8_q)=0.2 v(xmacro.xrow15.xc8_qb)=0 v(xmacro.xrow15.xc9_q)=0 v(xmacro.xrow15.xc9_qb)=0.2 v(xmacro.xrow15.xc10_q)=0.2 v(xmacro.xrow15.xc10_qb)=0 v(xmacro.xrow15.xc11_q)=0 v(xmacro.xrow15.xc11_qb)=0.2 v(xmacro.xrow15.xc12_q)=0.2 v(xmacro.xrow15.xc12_qb)=0 v(xmacro.xrow15.xc13_q)=0 v(xmacro.xrow15.xc13_qb)=0.2 v(xmacro.xrow15.xc14_q)=0.2 v(xmacro.xrow15.xc14_qb)=0 v(xmacro.xrow15.xc15_q)=0 v(xmacro.xrow15.xc15_qb)=0.2
 
-* output latches hold word 0 of the checkerboard, so both dout states leak
-.ic v(xmacro.xper.xcol0.q)=0 v(xmacro.xper.xcol0.qb)=0.2 v(xmacro.xper.xcol1.q)=0.2 v(xmacro.xper.xcol1.qb)=0 v(xmacro.xper.xcol2.q)=0 v(xmacro.xper.xcol2.qb)=0.2 v(xmacro.xper.xcol3.q)=0.2 v(xmacro.xper.xcol3.qb)=0 v(xmacro.xper.xcol4.q)=0 v(xmacro.xper.xcol4.qb)=0.2 v(xmacro.xper.xcol5.q)=0.2 v(xmacro.xper.xcol5.qb)=0 v(xmacro.xper.xcol6.q)=0 v(xmacro.xper.xcol6.qb)=0.2 v(xmacro.xper.xcol7.q)=0.2 v(xmacro.xper.xcol7.qb)=0
-.ic v(xmacro.xper.xcol8.q)=0 v(xmacro.xper.xcol8.qb)=0.2 v(xmacro.xper.xcol9.q)=0.2 v(xmacro.xper.xcol9.qb)=0 v(xmacro.xper.xcol10.q)=0 v(xmacro.xper.xcol10.qb)=0.2 v(xmacro.xper.xcol11.q)=0.2 v(xmacro.xper.xcol11.qb)=0 v(xmacro.xper.xcol12.q)=0 v(xmacro.xper.xcol12.qb)=0.2 v(xmacro.xper.xcol13.q)=0.2 v(xmacro.xper.xcol13.qb)=0 v(xmacro.xper.xcol14.q)=0 v(xmacro.xper.xcol14.qb)=0.2 v(xmacro.xper.xcol15.q)=0.2 v(xmacro.xper.xcol15.qb)=0
+* output keepers hold word 0 of the checkerboard, so both dout states leak
+.ic v(xmacro.xper.xcol0.doutk)={vdd} v(xmacro.xper.xcol1.doutk)=0 v(xmacro.xper.xcol2.doutk)={vdd} v(xmacro.xper.xcol3.doutk)=0 v(xmacro.xper.xcol4.doutk)={vdd} v(xmacro.xper.xcol5.doutk)=0 v(xmacro.xper.xcol6.doutk)={vdd} v(xmacro.xper.xcol7.doutk)=0
+.ic v(xmacro.xper.xcol8.doutk)={vdd} v(xmacro.xper.xcol9.doutk)=0 v(xmacro.xper.xcol10.doutk)={vdd} v(xmacro.xper.xcol11.doutk)=0 v(xmacro.xper.xcol12.doutk)={vdd} v(xmacro.xper.xcol13.doutk)=0 v(xmacro.xper.xcol14.doutk)={vdd} v(xmacro.xper.xcol15.doutk)=0
 .control
 save v(vdd) i(vdd) i(vddcal) i(vpb) i(vnb)
 save @d.xmacro.xtubp0.dtub[id]
