@@ -226,12 +226,12 @@ traced in the waveforms of the run named before it was recorded.
      - With the row extracted, the p-well driver's shifter completes 2 to 4 ns after the n-well at
        every corner, and wlen follows only the n-well detector, so the selected p-well is still near
        VNB when the word line rises. Reads pass, because the replica cell sits in the same p-well and
-       calibration follows it, but every read starts with the cells' nfets body-biased.
-     - medium
-     - Not fixed in this cut. The shifter's fight between its pull-up and the series nmos with
-       vss - vnb of gate drive is the slow step; a p-well detector would cost about 3 ns of access at
-       ss_cold.
-     - project row wells_at_wlen (function bench), open
+       calibration follows it, but every read starts with the cells' nfets body-biased. Raised to high
+       in the review of the corner closure, with its ss_cold case.
+     - high
+     - An lvt stack pulls the shifter's outa to VSS on sel, and leg b is held straight from outa.
+       wlen now waits for the gate of the replica's vss switch as well as for the n-well detector.
+     - wells_at_wlen at every corner and act_to_wlen at ss_cold; see the review of the corner closure
    * - R26
      - The periphery's hundredth node, vnb, was read by ngspice as a parameter expression, because
        the bench header defines a .param of that name, so the replica p-well driver in the control
@@ -247,8 +247,7 @@ Second review
 -------------
 
 Two further cases came from reading the plan against the specification. S1 has since been simulated
-and holds except at ss_cold; S2 has no bench yet, although the delay line is now starved by lvt nfets
-like the cell read path.
+and holds except at ss_cold, and S2 has its own bench.
 
 .. list-table::
    :header-rows: 1
@@ -276,14 +275,108 @@ like the cell read path.
        70 C. The starved pfet_01v8 devices of the delay line speed up more than the lvt cell current,
        so sae can fire at half the calibrated swing.
      - high
-     - The line must be starved by devices that track the cell current, and a read with mismatch must
-       pass at the opposite supply and temperature extreme from calibration.
-     - a project row for the cross-extreme read, not built yet (listed as delay_tracking)
+     - The line is starved by lvt nfets like the cell read path. The cross_read bench calibrates the
+       read slice at one extreme of supply and temperature and reads with mismatch at the other, in
+       both directions, at ss and ff.
+     - project row cross_read (4 samples at ss_cold and ff_hot), open: calibrated cold and read hot,
+       ff_hot reads up to 11 bit errors with 46 mV at sae
+
+Review of the corner closure
+----------------------------
+
+The review of the corner closure read the landed macro from its own function bench at ss_cold and
+its stress bench, and raised R25 to high. The fixes below were simulated on the read slices, the control block,
+the wells and stress benches and the whole macro, and each covering figure is from the complete
+sign-off run of this cut unless the row names another run. R31, the calibration logic at its own
+supply, belongs to the logic's own work and stays open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering run and state
+   * - R27
+     - sae rose 5.5 ns after the data bitlines had split by 100 mV at ss_cold, because the replica
+       bitline was padded with about 0.5 pF and its cell had two stacked access devices.
+     - high
+     - The replica bitline is loaded like a data bitline and its cell has the data cell's access
+       device. The delay line starts at the clock edge, and the trial's force ends at the start of
+       wlen. The macro keeps code 6 at tt, 6 at ss_cold, 8 at ff_hot, 4 at fs_cold and 6 at sf_hot, with 247 to 471 mV at sae.
+     - project rows split_to_sae, kept_code_min, kept_code_max, sae_split; cross_read; met but split_to_sae (2.48 ns at ss_cold) and cross_read, open
+   * - R28
+     - The read ran into the precharge at ss_cold: pre_n fell while act, wlen and sae were high.
+     - medium
+     - pre_n stays high until clk, act, wlen and sae are all low. The smallest margin is 4.0 ns, at fs_cold.
+     - project row access_end, met
+   * - R29
+     - The p-wells floated up to 0.48 V while VDD was 0, and the power-up kick put 1.835 V on a cell
+       pull-up at ss_cold. The shifter of the p-well driver kicked its own nodes past the rails.
+     - high
+     - The supplies come up as VNB, then VPB at no more than 0.1 V/us, then VDD. Every row holds its
+       p-well at VNB through an lvt nfet whose gate a small latch between VSS and VNB keeps at VSS
+       until VDD arrives. The shifter's gatevnb track is moved away from gatevss. Stress is 1.723 to 1.799 V
+       and no well is bad (stress bench alone, after the header latch fix in the failure notes).
+     - stress and startup at every corner, met
+   * - R30
+     - Dormant leakage was 0.573 uA at ff_hot, 284 nA of it in the control block's pull-ups.
+     - medium-high
+     - The pull-ups of wlen, wen and the end timers draw from a header whose gate goes to VPB while
+       clk is low. act keeps its pull-up in a VDD n-well. Dormant leakage is 0.432 uA at ff_hot
+       (leakage bench alone on commit 24646f1).
+     - leakage and leakage_blocks at ff_hot, met (the plan's 0.42 uA missed by 12 nA)
+   * - R32
+     - The sign-off run took 350 core-minutes against 200.
+     - medium
+     - Not met. The read is shorter, but the stress bench now ramps the supplies over 18 us and the
+       cross-extreme read adds 16 slice runs. The
+       complete run took 414 core-minutes, 74 minutes with 6 jobs on 8 cores.
+     - CI's bench times, open
+   * - R33
+     - A 3 ns p-well swing at ss_cold costs the leakage budget.
+     - high
+     - Budget of 4.3 ns from sel to both wells, at most 6 nA a dormant row. The drawn row swings its
+       p-well in 3.68 ns at ss_cold and leaks 5.47 nA at ff_hot (`signoff sim` of the wells bench on
+       the p-well driver's final cut, extracted row), and the complete run's function bench takes
+       3.74 ns from sel to both wells at ss_cold.
+     - wells bench at ss_cold and ff_hot; sel_to_wells in the function bench, met
+   * - R34
+     - A split of 100 to 200 mV at sae is narrower than one guard step.
+     - medium-high
+     - The lower bound stays at 50 mV, and sae follows a 100 mV split by one to two steps.
+     - project rows sae_split and split_to_sae, sae_split met, split_to_sae open
+   * - R35
+     - Cutting act's pull-up leakage slows act.
+     - medium-high
+     - act keeps its 24 um pull-up in a VDD n-well, and only later signals draw from the header.
+     - clk_to_act in the function bench, 1.42 ns at ss_cold, met
+   * - R36
+     - sae to dout took 7.1 ns at ss_cold, and the set-reset latch needed two pfet edges.
+     - medium-high
+     - dout is set and reset straight from the sense nodes while sae is high and held by a weak
+       keeper, so each output edge has one pfet edge fewer. sae to dout is 3.97 ns at ss_cold and 1.05 ns at tt.
+     - function bench breakdown, met
+   * - R37
+     - A p-well hold has no gate drive while VDD is 0.
+     - medium
+     - The hold's gate is held at VSS by a latch that the VNB ramp sets and VDD clears, and a 20/12
+       nfet capacitor ties it to VSS against the VNB ramp.
+     - startup at every corner, met
+   * - R38
+     - The drawn row put 0.97 fF between bl0 and blb0 in each row, about a quarter of the bitline.
+     - medium
+     - The bitlines sit a quarter pitch in from the cell edges with a VSS shield between each pair.
+       The pair coupling is 0.0201 of bl0's own wire (row sign-off).
+     - row_wiring.pair_ratio (project row bitline_pair) in signoff/lamwell_row.toml, met
 
 Changes to the plan since the review
 ------------------------------------
 
-These changes were made during the first cut. None of them has had an independent review yet.
+These changes were made during the first cut and the corner closure. None of them has had an independent
+review yet.
 
 .. list-table::
    :header-rows: 1
@@ -296,24 +389,32 @@ These changes were made during the first cut. None of them has had an independen
        well switches and that pull-up are 0.18 um long.
      - A dormant row leaked 142 nA at ff_hot through the 32 um pull-up and the short well switches.
      - leakage bench (open), function bench
-   * - wlen follows an lvt nmos detector on the replica n-well and no p-well detector.
-     - No pfet_01v8 can sense a 0.6 V swing near vdd at ss_cold, and the p-well is switched by an nmos
-       with full gate drive.
-     - project row wells_at_wlen
-   * - The replica cell has two stacked 0.42/0.15 access devices in place of one lengthened device.
-     - The lengthened device was stronger than a 3 sigma weak cell at ss_cold and fs_cold.
-     - sense_mismatch row
+   * - wlen follows an lvt nmos detector on the replica n-well and the gate of the replica's vss
+       switch, which the replica p-well follows within about 0.3 ns at ss_cold.
+     - No pfet_01v8 can sense a 0.6 V swing near vdd at ss_cold, and the p-well swings from VNB, where
+       no gate has drive, so the switch that moves it is watched instead (R25).
+     - project rows wells_at_wlen and act_to_wlen
+   * - The replica cell has the data cell's single 0.42/0.15 access device, and its latch keeps its
+       built-in offset toward a fail.
+     - With two stacked access devices, 0.44 to 0.57 of a cell's current, the first pass came well
+       after the weakest data cell had 100 mV (R27). The latch needs about 100 mV plus its offset of
+       41 to 62 mV, so a replica with a typical cell's current passes when a 3 sigma weak cell
+       (0.57 to 0.85 of typical) has about 100 mV.
+     - sense_mismatch row, project rows split_to_sae and kept_code_min, kept_code_max
    * - The delay line is a chain of 16 pairs, each starved on its nfet side by an lvt nfet with its
-       gate at vdd, and the code selects the pair where the edge enters. It starts with act on a read,
-       not with wlen, and sae falls as soon as the read start falls.
+       gate at vdd, and the code selects the pair where the edge enters. It starts at the clock edge on
+       a read, every pair is held reset while the read start is low, and sae falls as soon as the read
+       start falls.
      - Any line started at wlen fired sae at code 0 after the bitline had fully discharged, since its
-       pfet_01v8 logic is several times slower than an lvt bitline at 1.0 V. Entering at the selected
-       pair keeps the fixed part to one pair and the driver.
+       pfet_01v8 logic is several times slower than an lvt bitline at 1.0 V. Started with act, it began
+       3 ns after the edge at ss_cold and kept code 1 at every corner. Entering at the selected pair
+       keeps the fixed part to one pair and the driver, and the reset lets the next read start on time.
      - delay_line bench (delay_step_min, delay_step_max), function and sense benches
-   * - The replica bitline carries about 0.5 pF of nfet gate on each side, its precharge is 12 um,
-       and a trial counts only if its sae rose after the force ended.
-     - It moves the first passing trial later than the start of the word line, and R24.
-     - function and sense benches
+   * - The replica bitline is loaded like a data bitline, and a trial counts only if its sae rose after
+       the force ended, which is at the start of wlen.
+     - The padded replica bitline cost about 5.5 ns of the ss_cold access (R27), and a force that
+       ended 3 ns after wlen set the kept code in place of the replica bitline, and R24.
+     - function and sense benches (replica_held, kept code)
    * - The row core is drawn by layout/lamwell_row.py, and every bench simulates its extraction. The
        replica well load and the tub junctions follow the drawing.
      - The specification sets access with the row extracted.

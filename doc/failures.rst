@@ -303,3 +303,44 @@ P-well shifter nodes past the rails
    neither figure by more than 4 mV at ss_cold, and at ff_hot traded 8 mV less above VDD for 9 mV more
    below VNB, so both keep their widths. At ff_hot the largest kick is on outa as sel rises, through the
    overlap of xpa, xla and xfa, and the figures stay at 119 and 77 mV (115 and 75 mV before).
+
+Line reset too slow for the next read
+   With the line started at the clock edge, the macro at ss_cold kept code 9 and every second read
+   fired sae 5.4 ns after the edge, before wlen (function bench, waveforms read). When the read start
+   fell, the pairs reset one after another from the entry pair down to pair 0, each through two
+   series pfets and a starved nfet, about 2.5 ns a pair, so c0 was still high 25 ns later when the
+   next read started and the sae driver fired at once. The read after such a read ended early and
+   left the line reset, hence the alternation. An nfet on every pair output now holds it low while
+   the read start is low, so the whole line resets in one step.
+
+wlen slow in the macro, and the slices did not show it
+   In the macro at ss_cold wlen took 7 ns from 10 to 90% (function bench, waveforms read), and the
+   word line waited for it, while the read slices raised wlen in about 2 ns. The slices left out the
+   gates and wire that the other 14 rows put on wlen, about 0.24 pF. At ss_cold the pull-up has
+   about 0.1 V of overdrive, and its header dropped 50 mV more. A 60 um pull-up behind a 160 um
+   header brought the 50% point from 10.7 to 9.9 ns after the edge and the 85% point from about 14
+   to 12.3 ns (first three edges of the macro, scratch runs), and the slices now carry the load.
+
+Access at ss_cold (three attempts)
+   The slice with the wlen load of the missing rows reads at ss_cold in 20.3 to 21.2 ns with 7 to 30
+   bit errors at the 20 ns sample, after the delay line was started at the clock edge, the force
+   released at wlen and wlen made to wait for the replica p-well (attempt 1), and with the wider wlen
+   pull-up and header (attempt 2). Setting and resetting dout straight from the sense nodes
+   (attempt 3) brought it to 17.3 to 18.8 ns for the falling output, but the rising output crosses
+   half 19.0 to 19.7 ns after the edge, because the 7 um output pfet at ss_cold and 0.95 V charges
+   the 20 fF load in about 2.5 ns, and 0 to 5 bits still fail over four samples. A keeper with 1 um
+   feedback devices first held the rising output back for 4 ns. The access row stays open with its
+   best figure from the sign-off run.
+
+Header latch kicked below VSS
+   The complete sign-off run of commit abe2090 read 1.800 to 1.816 V of stress at every corner, on
+   the header latch's xhp0 from gate to source (VPB to hgb) at the first access after the ramp.
+   When clkb falls, xhn1 lets go of hgb before xhp1 pulls it up, and xhn1's overlap kicked hgb about
+   0.2 V below VSS. A 2/1 nfet as a capacitor on hgb holds the kick down, and the stress bench alone
+   then reads 1.723 to 1.799 V.
+
+Leakage bench on removed nodes
+   The complete sign-off run of commit abe2090 gave no leakage figure, because the leakage benches
+   still set initial conditions on the output latches that the column no longer has, and ngspice
+   warned of each missing node. They now start the column keepers instead, and the bench reads
+   0.432 uA at ff_hot.

@@ -6,8 +6,9 @@ dormant rows hold their n-well at VPB = 1.6 V and their p-well at VNB = -0.5 V, 
 row's wells swing to VDD and VSS together with its word line. The selected cells read at the low
 threshold, and every other cell holds its data with reverse body bias. A replica column with a four-bit
 current-starved delay line times sense enable, and a start-up calibration in SystemVerilog picks the
-delay code. The delay line starts with act on a read, while the selected row's wells swing, because its
-pfet_01v8 logic at 1.0 V is several times slower than an lvt cell discharging a bitline.
+delay code. The delay line starts at the clock edge on a read, while the selected row's wells swing,
+because its pfet_01v8 logic at 1.0 V is several times slower than an lvt cell discharging a bitline.
+The word line waits for both wells of a replica row that carries the drawn row's well loads.
 
 ```
              clk addr[3:0] we din[15:0]     start
@@ -18,7 +19,7 @@ pfet_01v8 logic at 1.0 V is several times slower than an lvt cell discharging a 
           | act, wlen      |------------->| (SystemVerilog)|
           +--+---------+---+   rep_q      +---------------+
              |         |  \____________________^
-     latched address   |  act (read) -> delay line -> sae
+     latched address   |  clk (read) -> delay line -> sae
              |         |
   +----------v--+  +---v--------------------------------------+
   | row decoder |->| row 0..15: word-line driver, n-well and   |
@@ -38,60 +39,93 @@ pfet_01v8 logic at 1.0 V is several times slower than an lvt cell discharging a 
 ## Results
 
 Every figure below comes from the complete in-session `signoff run -j 6 signoff/lamwell.toml` of this
-cut on 8 cores, in which the periphery is simulated from its schematic and every row from the
-extraction of the drawn row core. A row marked open is on signoff/pending with its reason.
+cut (commit abe2090) on 8 cores, in which the periphery is simulated from its schematic and every
+row from the extraction of the drawn row core, unless the row says otherwise. A row marked open is
+on signoff/pending with its reason.
 
 | row | limit | figures by corner | state |
 |---|---|---|---|
 | function_typical (bit errors at 20 MHz) | 0 | 0 at tt, 32 words read | met |
-| function (every corner) | 0 | 0 at tt, ff_hot, fs_cold and sf_hot; 488 at ss_cold | open |
-| function_reads | at least 32 | 32 at every corner but ss_cold (1) | open |
-| calibration_cycles | at most 24 | 8 at tt and ff_hot, 10 at ss_cold and sf_hot, 7 at fs_cold | met |
+| function (every corner) | 0 | 0 at every corner | met |
+| function_reads | at least 32 | 32 at every corner | met |
+| calibration_cycles | at most 24 | 9 at tt, ss_cold and sf_hot, 11 at ff_hot, 7 at fs_cold | met |
 | calibration_pass | 0 | 0 at every corner | met |
-| kept_code_min, kept_code_max (project) | 4 to 11 at tt | 5 at tt (7 at ss_cold and sf_hot, 5 at ff_hot, 4 at fs_cold) | met |
-| replica_held (project) | 0 | 0 at every corner but ss_cold (7) | open |
-| wells_at_wlen (project) | at most 50 mV | 497 at tt, 500 at ss_cold, 489 at ff_hot, 500 at fs_cold, 30 at sf_hot (design review R25) | open |
-| sae_split (project) | at least 50 mV | 489 at tt, 666 at ss_cold, 431 at ff_hot, 359 at fs_cold, 555 at sf_hot | met |
-| sae_width_macro (project) | at least 3.63 ns | 8.43 at tt, 16.36 at ss_cold, 3.99 at ff_hot, 14.27 at fs_cold, 9.14 at sf_hot | met |
+| kept_code_min, kept_code_max (project) | 4 to 11 at tt | 6 at tt (6 at ss_cold and sf_hot, 8 at ff_hot, 4 at fs_cold) | met |
+| replica_held (project) | 0 | 0 at every corner but ss_cold (6) | open |
+| wells_at_wlen (project) | at most 50 mV | 5.5 at tt, 11.5 at ss_cold, 1.1 at ff_hot, 20.2 at fs_cold, 5.6 at sf_hot | met |
+| sae_split (project) | at least 50 mV | 380 at tt, 471 at ss_cold, 353 at ff_hot, 247 at fs_cold, 356 at sf_hot | met |
+| split_to_sae (project) | at most 2.4 ns at ss_cold | 2.48 at ss_cold (0.76 at tt, 0.35 at ff_hot, 1.12 at fs_cold, 0.62 at sf_hot) | open |
+| access_end (project) | at least 0.5 ns | 12.2 at tt, 5.1 at ss_cold, 18.5 at ff_hot, 4.0 at fs_cold, 11.3 at sf_hot | met |
+| sae_width_macro (project) | at least 3.63 ns | 7.62 at tt, 16.55 at ss_cold, 3.64 at ff_hot, 13.44 at fs_cold, 8.14 at sf_hot | met |
 | disturb | 0 | 0 at every corner | met |
-| sense_mismatch, 4 samples | 0 | 0 at every sample and corner but ss_cold sample 3 (27) | open |
-| access | at most 20 ns (stretch 10) | no figure at ss_cold: dout crosses half 24.7 ns after clk and the read is wrong | open |
-| leakage | at most 0.5 uA | 0.573 at ff_hot: VDD 0.549, VPB 0.006, VNB 0.017, logic 0.002 | open |
-| leakage_ratio | at least 3 | 4.55 at ff_hot | met |
+| sense_mismatch, 4 samples | 0 | 0 at every sample of tt, ff_hot, fs_cold and sf_hot; 5, 0, 4 and 1 at ss_cold | open |
+| cross_read (project), 4 samples | 0 | calibrated at 0.95 V, 0 C and read at 1.1 V, 70 C: 0, 3, 11 and 1 at ff_hot (46 to 174 mV at sae); the reverse: 5, 4, 4 and 1 at ss_cold | open |
+| access | at most 20 ns (stretch 10) | 19.4 at ss_cold | met, stretch unmet |
+| leakage | at most 0.5 uA | 0.432 at ff_hot: VDD 0.398, VPB 0.007, VNB 0.026, logic 0.001 (leakage bench alone on the next commits, see below) | met |
+| leakage_ratio | at least 3 | 4.57 at ff_hot | met |
 | read_snm, 30 samples | at least 60 mV | worst 132.5 at tt, 138.1 at ss_cold, 133.8 at ff_hot, 166.5 at fs_cold, 62.9 at sf_hot | met |
-| read_energy | at most 6 pJ | 4.78 at tt | met |
+| read_energy | at most 6 pJ | 5.62 at tt | met |
 | bitline_speedup (stretch) | at least 1.5 | 1.16 at tt, 1.19 at ss_cold, 1.11 at ff_hot, 1.37 at fs_cold, 1.15 at sf_hot | unmet, stretch |
-| stress | at most 1.8 V | 1.729 at tt, 1.835 at ss_cold, 1.822 at ff_hot, 1.784 at fs_cold, 1.777 at sf_hot | open |
-| startup | 0 | 16 at every corner (every p-well rises 0.40 to 0.50 V while VDD is still 0) | open |
-| delay_step_min, delay_step_max (project) | 0.5 to 1.5 | 0.96 to 1.05 over every corner | met |
+| stress | at most 1.8 V | 1.755 at tt, 1.743 at ss_cold, 1.799 at ff_hot, 1.723 at fs_cold, 1.730 at sf_hot (stress bench alone on the next commit, see below) | met |
+| startup | 0 | 0 at every corner | met |
+| delay_step_min, delay_step_max (project) | 0.5 to 1.5 | 0.95 to 1.03 over every corner | met |
 | latch_hold (project) | at most 0.6 ns | -0.2 at tt, -0.5 at ss_cold, 0.0 at ff_hot, -0.6 at fs_cold, -0.1 at sf_hot | met |
-| sae_width, act_to_wlen (project, control bench) | at least 3.63 ns, at most 4.2 ns | no figure at ss_cold, where three writes and one read of the bench do not end within the clock's high phase; met at the other corners | open |
+| sae_width (project, control bench) | at least 3.63 ns | 7.35 at tt, 19.82 at ss_cold, 3.41 at ff_hot, 13.75 at fs_cold, 7.79 at sf_hot | open |
+| act_to_wlen (project, control bench) | at most 4.2 ns | 2.64 at tt, 6.78 at ss_cold, 1.63 at ff_hot, 3.40 at fs_cold, 3.08 at sf_hot | open |
 | cal_transistor_code (project) | 0 | 0 at tt, ff_hot, fs_cold, sf_hot; 7 at ss_cold (code 0 kept instead of 7) | open |
 | cal_transistor_settle (project) | 0 | 0 at every corner but ss_cold (1) | open |
 | model_access, logic_bench, logic_reset, flow_* | | not built | open |
 
-The leakage bench of the same run reads 0.573 uA at ff_hot. The leakage_blocks bench (`signoff sim
-signoff/lamwell.toml leakage_blocks --corner ff_hot`, same netlists) splits it as control 284 nA,
-delay line 124, the 16 data columns 66, decoder 43, rows 30, replica column 8 and calibration logic
-2 nA.
+The complete run read 1.800 to 1.816 V of stress, the worst on the header latch's xhp0 from gate to
+source at the start of the first access, because hgb was kicked about 0.2 V below VSS when clkb
+fell. A MOS capacitor on hgb was then added (commit fb3ef91), and `signoff sim -j 5
+signoff/lamwell.toml stress` on that commit gives the stress figures above and 0 bad wells at every
+corner. Its scans of ss_cold and sf_hot ran out of memory beside the sign-off run and were run again
+with the same command line on the same raw files. The worst is now the n-well detector's follower at
+ff_hot, source to body, as VDD ramps.
 
-Access path of word 1's read in the function bench (same run):
+In the complete run the leakage bench gave no figure, because it still started the column output
+latches that this cut removed, and ngspice warned of initial conditions on missing nodes. With the
+keepers started in their place (commit 24646f1), `signoff sim -j 2 signoff/lamwell.toml leakage
+leakage_blocks --corner ff_hot` reads 0.432 uA, and the leakage_blocks bench splits the VDD current
+as control 141 nA, delay line 124, the 16 data columns 47, decoder 43, rows 40, replica column 8
+and calibration logic 2 nA. The plan's budget of 0.42 uA is missed by 12 nA.
 
-| step | tt | ff_hot | sf_hot | fs_cold |
-|---|---|---|---|---|
-| clk to wlen | 2.84 ns | 1.35 ns | 4.02 ns | 4.21 ns |
-| wlen to sae | 2.46 ns | 1.02 ns | 2.65 ns | 4.49 ns |
-| sae to dout | 1.74 ns | 0.66 ns | 2.13 ns | 2.92 ns |
-| clk to dout | 7.04 ns | 3.02 ns | 8.80 ns | 11.62 ns |
+Access path of word 1's read in the function bench of the complete run, against the plan's budget at ss_cold:
 
-The calibrated read slice (sense bench, 4 mismatch samples a corner) reads in 6.1 to 6.5 ns at tt,
-18.6 to 19.0 ns at ss_cold where it reads right, 2.8 to 3.0 ns at ff_hot, 10.0 to 13.6 ns at fs_cold
-and 7.6 to 8.0 ns at sf_hot.
+| step | tt | ss_cold | budget at ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|---|
+| clk to act | 0.51 | 1.42 | 1.4 | 0.25 | 0.79 | 0.57 |
+| act to sel of the addressed row | 0.63 | 2.25 | 1.5 | 0.26 | 0.96 | 0.73 |
+| sel to both wells within 50 mV | 1.50 | 3.74 | 4.3 | 0.75 | 2.34 | 1.68 |
+| both wells to wlen | 0.77 | 1.92 | 0.8 | 0.73 | 0.38 | 0.95 |
+| wlen to a data split of 100 mV | 1.02 | 3.74 | 1.5 | 0.42 | 1.84 | 1.12 |
+| split of 100 mV to sae | 0.75 | 2.28 | 1.2 | 0.35 | 1.10 | 0.61 |
+| sae to dout at 50% into 20 fF | 1.05 | 3.97 | 4.5 | 0.41 | 1.59 | 1.30 |
+| clk to dout | 6.22 | 19.33 | 15.2 | 3.16 | 9.00 | 6.95 |
+
+All figures are in ns. At ss_cold the select, the wait for wlen after the wells, the word line and
+the wait for sae take 5.2 ns more than their budgets, and the well swing and the output 1.1 ns less,
+so the read meets 20 ns with 0.7 ns to spare but misses the plan's 15.2 ns.
+
+The calibrated read slice (sense bench, 4 mismatch samples a corner) reads in 6.0 to 6.2 ns at tt,
+17.3 to 18.8 ns at ss_cold for the falling output, 2.9 to 3.2 ns at ff_hot, 8.7 to 9.2 ns at fs_cold
+and 6.6 to 7.2 ns at sf_hot.
 
 The calibrated read below is the sense slice at tt (doc/read_tt.png, made by scripts/plot_read.py
 from a `signoff sim` run of the sense bench of an earlier cut, with the schematic row).
 
 ![calibrated read at tt](doc/read_tt.png)
+
+## Crossings
+
+Two of the crossing cases of the design review have run, outside CI, on commit abe2090 with
+`signoff sim -j 1 --at vdd=0.95 signoff/lamwell.toml BENCH --corner ff_hot`, that is fast and hot at
+the low supply. The wells bench takes the drawn row's p-well to VSS in 1.08 ns and its n-well to
+VDD in 1.15 ns after sel, leaks 4.68 nA in a dormant row, and its shifter nodes pass VDD by 113 mV
+and VNB by 57 mV. The control bench reads a latch hold of -0.1 ns, a read start 5.43 ns wide and
+2.03 ns from act to wlen. Both are within their rows. Slow and cold on every block, VDD-first
+power-up and passives against transistors have not run, and stay on signoff/pending.
 
 ## Speed
 
@@ -101,20 +135,22 @@ kept code 3 and 0 bit errors, and clk to sae was 4.360 and 4.358 ns and clk to d
 5.853 ns (measured on an earlier cut). A whole-macro run holds about 3 GB with the extracted row, so
 CI runs one sign-off job per 3.5 GB of memory (6 jobs on this machine's 23 GB).
 
-The in-session sign-off run took 58.6 minutes of wall time and 350 minutes of CPU time, against the
-CI budget of 200 core-minutes, which is missed. Its bench times, from scripts/bench_times.py:
+The in-session sign-off run of commit abe2090 took 74 minutes of wall time with 6 jobs on 8 cores and
+414 core-minutes, against the CI budget of 200 core-minutes, which is missed. Its bench times, from
+scripts/bench_times.py:
 
 | bench | runs | minutes | longest |
 |---|---|---|---|
-| function | 5 | 154.9 | 33.3 |
-| sense | 20 | 85.9 | 4.9 |
-| disturb | 5 | 40.0 | 9.2 |
-| stress | 5 | 15.3 | 3.4 |
-| delay_line | 5 | 14.1 | 3.2 |
-| access | 1 | 13.9 | 13.9 |
-| snm | 150 | 8.9 | 0.1 |
-| energy | 1 | 7.3 | 7.3 |
-| cal_cells, control, leakage, array_leakage, bitline | 17 | 9.5 | 1.8 |
+| function | 5 | 149.7 | 31.9 |
+| cross_read | 8 | 84.2 | 11.8 |
+| sense | 20 | 71.2 | 3.9 |
+| disturb | 5 | 40.9 | 8.8 |
+| stress | 5 | 20.5 | 4.2 |
+| delay_line | 5 | 15.7 | 3.2 |
+| access | 1 | 11.9 | 11.9 |
+| energy | 1 | 6.4 | 6.4 |
+| snm | 150 | 4.5 | 0.0 |
+| cal_cells, control, leakage, array_leakage, bitline | 17 | 8.7 | 1.3 |
 
 CI prints every bench's time and their sum at its end.
 
@@ -137,14 +173,16 @@ and what is not met yet is listed in signoff/pending.
 The row core, lamwell_row, is drawn by layout/lamwell_row.py with klayout.db (`make layout` writes
 build/gds/lamwell_row.gds). Its 16 cells and the replica cell sit in mirrored pairs in one deep
 n-well tub, with a dummy cell at each end, n-well and p-well taps in every pair, and word lines
-and wells in metal 1 across the array and bitlines in metal 2. The p-well driver's shifter and vnb
-switch sit in a separate tub whose isolated p-well is at VNB, the n-well driver's pmos in an n-well
-at VPB, and the vdd switch, vss switch and word-line pull-up in the row tub. The row is 11.91 um
-high and 142.4 um long (lamwell_row.area_um2 = 1696.2 in the signoff run), and the drivers take about
-94 um of that length. signoff/lamwell_row.toml checks it with Magic DRC (zero errors), netgen LVS against
-spice/lamwell_row.sp (match) and the extracted word-line wire (24.9 fF against a 30 fF bound). Every
-bench of signoff/lamwell.toml simulates the row from its capacitance-only extraction, so the other
-rows of the macro load the bitlines with their extracted wiring too.
+and wells in metal 1 across the array. The bitlines run in metal 2 a quarter pitch in from the cell
+edges, with a VSS track between the two lines of each pair. The p-well driver's shifter, vnb switch
+and power-up hold sit in a separate tub whose isolated p-well is at VNB and is tapped at both ends,
+the n-well driver's pmos in an n-well at VPB, and the vdd switch, vss switch and word-line pull-up
+in the row tub. The row is 11.91 um high and 154.2 um long. signoff/lamwell_row.toml checks it with
+Magic DRC (zero errors) and netgen LVS against spice/lamwell_row.sp (match), and its run of this cut
+reads lamwell_row.area_um2 = 1771.1, an extracted word-line wire of 26.1 fF against a 30 fF bound,
+and a coupling from bl0 to blb0 of 0.020 of bl0's own wire against 0.1 (bitline_pair). Every bench of
+signoff/lamwell.toml simulates the row from its capacitance-only extraction, so the other rows of the
+macro load the bitlines with their extracted wiring too.
 
 ![row layout](doc/lamwell_row.png)
 
