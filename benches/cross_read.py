@@ -34,16 +34,19 @@ while bit lt 4
 end
 """
 
-CALIBRATE = """
+# the transient up to STOP, with the supply that the deck ran at
+TRANSIENT = """
 .control
 save {saves}
 option temp = {temp}
-let stop = clock_start + (cal_edges + 0.5)*period
+let stop = STOP
 tran 1n $&stop 0 5n
 let tend = time[length(time) - 1]
 let half = v(vdd)[length(v(vdd)) - 1]/2
 let supply = 2*half
-let late = tend - 2n
+"""
+
+CALIBRATE = TRANSIENT.replace("STOP", "clock_start + (cal_edges + 0.5)*period") + """let late = tend - 2n
 let ready_level = -99
 let fail_level = -99
 meas tran ready_level find v(ready) at=$&late
@@ -56,16 +59,7 @@ echo "result_code = $&code"
 .endc
 """
 
-READ = """
-.control
-save {saves}
-option temp = {temp}
-let stop = clock_start + (last_access_edge + 1.5)*period
-tran 1n $&stop 0 5n
-let tend = time[length(time) - 1]
-let half = v(vdd)[length(v(vdd)) - 1]/2
-let supply = 2*half
-let finished = tend gt stop - 1n
+READ = TRANSIENT.replace("STOP", "clock_start + (last_access_edge + 1.5)*period") + """let finished = tend gt stop - 1n
 """ + CODE_READOUT.replace("SAMPLE", "stop") + """
 * dout 20 ns after each read edge; a failed measure counts as an error
 let errors = 0

@@ -47,12 +47,13 @@ def test_longest_in_either_order(tmp_path, first, second):
     assert result.stdout.splitlines()[1].split() == ["disturb", "2", "11.0", "10.0"]
 
 
-def test_missing_log_fails(tmp_path):
-    make_run(tmp_path / "access" / "ss_cold", 0, 60)
-    (tmp_path / "access" / "ss_cold" / "run.log").unlink()
+@pytest.mark.parametrize("maker, log", [(make_run, "run.log"), (make_command_run, "command.log")])
+def test_missing_log_fails(tmp_path, maker, log):
+    maker(tmp_path / "access" / "ss_cold", 0, 60)
+    (tmp_path / "access" / "ss_cold" / log).unlink()
     result = times(tmp_path)
     assert result.returncode != 0
-    assert "no run.log" in result.stderr
+    assert f"no {log}" in result.stderr
 
 
 def test_log_older_than_deck_fails(tmp_path):
@@ -74,11 +75,3 @@ def test_command_bench(tmp_path):
     lines = {line.split()[0]: line.split()[1:] for line in result.stdout.splitlines()[1:-1]}
     assert lines["cross_read"] == ["1", "15.0", "15.0"]
     assert "core_minutes = 17.0" in result.stdout
-
-
-def test_command_bench_without_log_fails(tmp_path):
-    make_command_run(tmp_path / "cross_read" / "ff_hot_sample_2", 0, 60)
-    (tmp_path / "cross_read" / "ff_hot_sample_2" / "command.log").unlink()
-    result = times(tmp_path)
-    assert result.returncode != 0
-    assert "no command.log" in result.stderr
