@@ -184,6 +184,8 @@ and a coupling from bl0 to blb0 of 0.020 of bl0's own wire against 0.1 (bitline_
 signoff/lamwell.toml simulates the row from its capacitance-only extraction, so the other rows of the
 macro load the bitlines with their extracted wiring too.
 
+The picture below (doc/lamwell_row.png) is written by `make layout-picture` from the same script.
+
 ![row layout](doc/lamwell_row.png)
 
 ## Ports
