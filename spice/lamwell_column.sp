@@ -43,7 +43,8 @@ xsetp1 set_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * output driver, 20 fF, set and reset straight from the sense nodes
 * A set-reset latch ahead of the driver cost a pfet edge on either output edge. Now set_n falling
-* pulls dout up and ns with sae pulls it down, and a weak keeper holds dout between reads. 7/0.165 pull-up: a held 0 on dout leaked 18 nA through the 6/0.15 one at ff_hot.
+* pulls dout up and ns with sae pulls it down, and a weak keeper holds dout between reads.
+* 7/0.165 pull-up: a held 0 on dout leaked 18 nA through the 6/0.15 one at ff_hot.
 xop dout set_n vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.165 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xon0 dout ns dout_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
 xon1 dout_x sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
