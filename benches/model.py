@@ -145,7 +145,9 @@ def slice_deck(header, netlist_path, netlist):
 
     lines = ["model: read slice of word 15 with the other rows as loads", header,
              f'.include "{netlist_path}"', *body, ""]
+    # XSPICE devices cut trtol to 1 in the macro benches, and the slice has none, so it sets the same
     lines += [
+        ".options trtol=1",
         "vnb vnb 0 pwl(0 0 10n {vnb})",
         "vpb vpb 0 pwl(0 0 10n 0 30n {vpb})",
         "vdd vdd 0 pwl(0 0 30n 0 50n {vdd})",
