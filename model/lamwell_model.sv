@@ -1,21 +1,24 @@
 `timescale 1ns / 1ps
 
 module lamwell_model #(
-    // access path, ns after the clock edge or the step before
+    // Access times in ns, defaults from the model bench at tt. The word line waits for both wells
+    // of the replica row, so sel_to_wl holds the well swing.
     parameter real clk_to_act_ns   = 0.51,
     parameter real act_to_sel_ns   = 0.63,
-    parameter real sel_to_wl_ns    = 2.3,
-    parameter real wl_to_split_ns  = 1.0,
-    parameter real line_start_ns   = 2.6,
-    parameter real line_step_ns    = 0.43,
-    parameter real sae_to_dout_ns  = 1.05,
+    parameter real sel_to_wl_ns    = 2.94,
+    parameter real wl_to_split_ns  = 0.345,
+
+    // delay line, started by the clock edge of a read
+    parameter real line_start_ns   = 2.33,
+    parameter real line_step_ns    = 0.47,
+    parameter real sae_to_dout_ns  = 1.03,
 
     // The replica cell is meant to carry the current of a data cell about 3 sigma weak, 0.57 to
     // 0.85 of typical over the corners, so its bitline reaches the data split of 100 mV later by
     // the inverse of this ratio.
     parameter real weak_cell_ratio = 0.7,
 
-    // supply figures
+    // supply figures of the leakage bench at ff_hot and the energy bench at tt
     parameter real dormant_ua      = 0.432,
     parameter real read_pj         = 5.62
 ) (
