@@ -96,16 +96,21 @@ def drop_subckts(lines, names):
 
 
 def row_wire(netlist, nets):
-    """Extracted capacitance on each net of lamwell_row, farads, every coupling taken to ground."""
+    """Extracted capacitance on each net of lamwell_row, farads, every coupling taken to ground.
+
+    A schematic row has no capacitors and no wire, as in the macro built from it."""
     match = re.search(r"(?ims)^\.subckt\s+lamwell_row\s.*?^\.ends", netlist)
     if not match:
         raise BenchError("the netlist has no lamwell_row")
     totals = dict.fromkeys(nets, 0.0)
-    for words in (line.split() for line in match.group(0).splitlines()):
-        if len(words) >= 4 and words[0][0].lower() == "c":
-            for net in words[1:3]:
-                if net in totals:
-                    totals[net] += spice_number(words[3])
+    capacitors = [words for words in (line.split() for line in match.group(0).splitlines())
+                  if len(words) >= 4 and words[0][0].lower() == "c"]
+    for words in capacitors:
+        for net in words[1:3]:
+            if net in totals:
+                totals[net] += spice_number(words[3])
+    if not capacitors:
+        return totals
     empty = [net for net, total in totals.items() if total <= 0]
     if empty:
         raise BenchError("no extracted capacitance on " + ", ".join(empty))

@@ -121,6 +121,11 @@ def test_row_wire_missing_row_fails():
         model.row_wire(ROW.replace("lamwell_row", "lamwell_other"), ["bl0"])
 
 
+def test_row_wire_schematic_row_has_none():
+    schematic = "\n".join(line for line in ROW.splitlines() if not line.startswith("Cw"))
+    assert model.row_wire(schematic, ["bl0", "wlen"]) == {"bl0": 0.0, "wlen": 0.0}
+
+
 def test_row_wire_missing_net_fails():
     with pytest.raises(model.BenchError, match="rbl"):
         model.row_wire(ROW, ["bl0", "rbl"])
