@@ -344,3 +344,9 @@ Leakage bench on removed nodes
    still set initial conditions on the output latches that the column no longer has, and ngspice
    warned of each missing node. They now start the column keepers instead, and the bench reads
    0.432 uA at ff_hot.
+
+Model read slice at the default trtol
+   The model bench's read slice has no XSPICE device, so ngspice kept its default trtol of 7, while the
+   macro benches run at 1 because of their bridges and d_cosim. At tt the slice took a single 2 ns
+   step through the rise of sae, read sae at code 6 0.64 ns late and a line step of 0.69 ns against
+   0.47 ns, and the model missed the macro's access by 12%. The slice sets trtol to 1.
