@@ -12,14 +12,14 @@ Access
 Inputs are taken at the rising edge of clk, and calibration forces reads as in the macro. Times are
 counted from the clock edge.
 
-================  ======================================================
-event             time
-================  ======================================================
-word line at half t_wl = clk_to_act + act_to_sel + sel_to_wl
-data split 100 mV t_split = t_wl + wl_to_split
-sae at code k     t_sae(k) = line_start + k * line_step
-dout at half      t_sae(code) + sae_to_dout
-================  ======================================================
+==================  ======================================================
+event               time
+==================  ======================================================
+word line at half   t_wl = clk_to_act + act_to_sel + sel_to_wl
+data split 100 mV   t_split = t_wl + wl_to_split
+sae at code k       t_sae(k) = line_start + k * line_step
+dout at half        t_sae(code) + sae_to_dout
+==================  ======================================================
 
 The delay line starts at the clock edge of a read, not at the word line, and it reads the code while
 it runs, so a code that changes before sae moves sae. sel_to_wl includes the wait for both wells of
