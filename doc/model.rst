@@ -74,7 +74,7 @@ benches/model.py runs at each corner:
 3. the access bench's deck on the whole macro, which also prints the code that its calibration kept.
 
 It prints each parameter, model_code, transistor_code, model_access_ns, transistor_access_ns and
-access_error_pct, 100 |model - transistors| / transistors. The replica's passing time is never
+access_error_pct, the difference of the two access times in percent of the transistors'. The replica's passing time is never
 measured on the replica, so a replica that drifts from its design shows as a difference in code.
 
 make model-sweep calibrates the model at every supply and temperature of the specification's range
