@@ -350,9 +350,8 @@ echo "transistor_code = $&transistor_code"
 """
 
 
-def run_access(folder, header, netlist_path):
+def access_deck(header, netlist_path, netlist):
     """The access bench's own deck on the whole macro, with the kept code read at its end."""
-    netlist = pathlib.Path(netlist_path).read_text()
     lines = expand(ROOT / "benches" / "access.sp", set())
     body = drop_subckts(lines[1:], subckt_names(netlist))
     starts = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
@@ -360,8 +359,12 @@ def run_access(folder, header, netlist_path):
     if len(starts) != 1 or len(ends) != 1:
         raise BenchError("the access deck has no single .control section")
     body = body[:starts[0] + 1] + [CODE_SAVES] + body[starts[0] + 1:ends[0]] + [CODE_READOUT] + body[ends[0]:]
-    deck = "\n".join([lines[0], header, f'.include "{netlist_path}"', *body]) + "\n"
-    text = ngspice(folder, "access", deck)
+    return "\n".join([lines[0], header, f'.include "{netlist_path}"', *body]) + "\n"
+
+
+def run_access(folder, header, netlist_path):
+    netlist = pathlib.Path(netlist_path).read_text()
+    text = ngspice(folder, "access", access_deck(header, netlist_path, netlist))
     found = figures(text, ["access_ns", "transistor_code"])
     if not 0 <= found["transistor_code"] <= 15:
         raise BenchError("the code pins had no level at the end of the access run")

@@ -191,3 +191,29 @@ def test_sweep_missing_code_fails():
 ])
 def test_fatal_lines(line, fatal):
     assert bool(model.FATAL.search(line)) == fatal
+
+
+NETLIST = ROW + ".subckt lamwell_cell bl blb wl nw pw vdd vss\n.ends\n"
+
+
+def test_access_deck_reads_code_inside_its_control():
+    deck = model.access_deck("* header", "cells.spice", NETLIST)
+    lines = deck.splitlines()
+    assert lines[0].startswith("access:")
+    start, end = lines.index(".control"), lines.index(".endc")
+    assert start < lines.index(model.CODE_SAVES) < end
+    assert start < lines.index('echo "transistor_code = $&transistor_code"') < end
+    assert "$ROOT" not in deck
+    assert ".subckt lamwell_cell " not in deck
+
+
+def test_slice_deck_loads_left_out_rows():
+    nets = model.BITLINES + ["wlen"]
+    row = "\n".join([".subckt lamwell_row sel " + " ".join(nets)]
+                    + [f"C{index} {net} vss 2f" for index, net in enumerate(nets)] + [".ends"])
+    deck = model.slice_deck("* header", "cells.spice", row)
+    assert deck.count("lamwell_wl_driver\n") >= model.ROWS - 1
+    assert sum(line.startswith("xj_") for line in deck.splitlines()) == len(model.BITLINES)
+    assert ".subckt lamwell_row " not in deck
+    assert ".options trtol=1" in deck
+    assert "cw_rbl rbl 0 3.0000e-14" in deck
