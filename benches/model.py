@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Measure the model's access parameters on a read slice, run the model, and compare its access
-with the transistor macro's.
-
-The replica's passing time is not measured. The model takes it from the data bitline and the
-replica's designed weak-cell ratio, so that a replica that has drifted from its design shows here
-as a disagreement in the kept code and the access time.
+"""The replica's passing time is not measured here. The model takes it from the data bitline and the
+replica's designed weak-cell ratio, so that a replica that has drifted from its design shows as a
+disagreement in the kept code and the access time.
 """
 import os
 import pathlib
@@ -32,10 +29,6 @@ SEQUENCE = [
 # reads whose dout changes, by code
 LOW_READS = (3, 5)
 HIGH_READS = (7, 9)
-
-PARAMETERS = ("clk_to_act_ns", "act_to_sel_ns", "sel_to_wl_ns", "wl_to_split_ns",
-              "line_start_ns", "line_step_ns", "sae_to_dout_ns")
-
 
 class BenchError(Exception):
     pass
