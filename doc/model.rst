@@ -77,6 +77,21 @@ It prints each parameter, model_code, transistor_code, model_access_ns, transist
 access_error_pct, the difference of the two access times in percent of the transistors'. The replica's passing time is never
 measured on the replica, so a replica that drifts from its design shows as a difference in code.
 
+The bench read as below on the drawn row's extraction (``signoff sim signoff/lamwell.toml model
+--corner CORNER``).
+
+=======  ==========  ===============  ============  =================  ========
+corner   model code  transistor code  model, ns     transistors, ns    error, %
+=======  ==========  ===============  ============  =================  ========
+tt       6           6                6.189         6.224              0.56
+ss_cold  6           6                19.390        19.472             0.42
+=======  ==========  ===============  ============  =================  ========
+
+Note that the macro's kept code hardly follows its replica cell today. In copies of the design
+with the replica access device lengthened, simulated with the schematic row at tt, the macro kept
+the same code 5 as the model at 0.6 um (half the cell's read current, 0.24% apart) and at 1.5 um
+(a quarter, 0.33% apart), so the bench does not see a replica slip of that size.
+
 make model-sweep calibrates the model at every supply and temperature of the specification's range
 (typical process) and writes doc/model_sweep.txt.
 
