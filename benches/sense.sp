@@ -138,6 +138,21 @@ while bit lt 4
   let bit = bit + 1
 end
 
+* replica result of every calibration trial
+let high_phase = period/2
+let ready_at = -1
+meas tran ready_at when v(ready)=$&half rise=1
+let ready_edge = -1
+if ready_at gt clock_start
+  let ready_edge = floor((ready_at - clock_start)/period)
+end
+let cal_fail = 1
+if fail_level gt -1
+  let cal_fail = fail_level gt half
+end
+let sae_node = v(xper.sae)
+.include $ROOT/benches/lamwell_replica_held.inc
+
 * timing of the read of zeros after the read of ones, for solver comparisons
 let edge_at = clock_start + read_zeros_edge*period
 let clk_at = -1
@@ -202,8 +217,8 @@ echo "sae_split_mv = $&sae_split_mv"
 echo "split100_to_sae_ns = $&split100_to_sae_ns"
 echo "bit_errors = $&bit_errors"
 echo "calibrated = $&calibrated"
+echo "repq_held_errors = $&repq_held_errors"
 if fail_level gt -1
-  let cal_fail = fail_level gt half
   echo "cal_fail = $&cal_fail"
 end
 echo "code = $&code"
