@@ -1,0 +1,72 @@
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    localparam real HALF = 25.0;
+
+    logic       clk;
+    logic       start;
+    logic       rep_q;
+    wire  [3:0] code;
+    wire        cal_active;
+    wire        ready;
+    wire        cal_fail;
+    logic [8*16-1:0] scenario;
+
+    lamwell_cal dut (
+        .clk(clk), .start(start), .rep_q(rep_q),
+        .code(code), .cal_active(cal_active), .ready(ready), .cal_fail(cal_fail)
+    );
+
+    task automatic run_clock(input real delay, input logic level);
+        clk = level;
+        #(delay);
+        forever begin
+            clk = ~clk;
+            #(HALF);
+        end
+    endtask
+
+    // stimulus
+    // The replica latch is unknown until start forces its fail level, so rep_q starts at x
+    // wherever start is not already high at power-up.
+    initial begin
+        if (!$value$plusargs("scenario=%s", scenario))
+            $fatal(1, "reset_tb: no +scenario given");
+        if (scenario == "first_rise") fork
+            begin start = 1'b1; rep_q = 1'b0; #(HALF + 1.0) start = 1'b0; end
+            run_clock(HALF, 1'b0);
+        join
+        else if (scenario == "first_fall") fork
+            begin start = 1'b1; rep_q = 1'b0; #(2.0 * HALF + 1.0) start = 1'b0; end
+            run_clock(HALF, 1'b1);
+        join
+        else if (scenario == "stopped_low") fork
+            begin start = 1'b0; rep_q = 1'bx; #20 start = 1'b1; rep_q = 1'b0; #2 start = 1'b0; end
+            run_clock(100.0, 1'b0);
+        join
+        else if (scenario == "stopped_high") fork
+            begin start = 1'b0; rep_q = 1'bx; #20 start = 1'b1; rep_q = 1'b0; #2 start = 1'b0; end
+            run_clock(100.0, 1'b1);
+        join
+        else
+            $fatal(1, "reset_tb: unknown scenario %0s", scenario);
+    end
+
+    // check just before the rising edge that follows the second falling edge after the request
+    initial begin
+        wait (start === 1'b1);
+        wait (start === 1'b0);
+        repeat (2) @(negedge clk);
+        #(HALF - 1.0);
+        $display("outputs %0s code=%b cal_active=%b ready=%b cal_fail=%b",
+                 scenario, code, cal_active, ready, cal_fail);
+        $finish;
+    end
+
+    initial begin
+        #2000;
+        $fatal(1, "reset_tb: %0s never reached its check", scenario);
+    end
+
+endmodule
