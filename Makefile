@@ -6,6 +6,7 @@ all: cal vectors layout
 
 include mk/cal.mk
 include mk/layout.mk
+include mk/flow.mk
 
 VECTOR_BENCHES := function access sense cross disturb stress
 
