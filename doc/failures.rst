@@ -344,3 +344,10 @@ Leakage bench on removed nodes
    still set initial conditions on the output latches that the column no longer has, and ngspice
    warned of each missing node. They now start the column keepers instead, and the bench reads
    0.432 uA at ff_hot.
+
+Calibration logic timed without its wires
+   The first per-corner timing of the routed calibration logic ran extract_parasitics and then
+   reported slack, which read 0.288 ns of hold at ff_100C_1v65. The extraction lands in OpenRCX's own
+   database, so every one of the 75 drivers was still unannotated and the timer saw pin loads alone.
+   The timing script now writes the extraction as a SPEF and reads it back, and the figure script fails
+   unless the only unannotated drivers are the outputs left open. Hold then reads 0.296 ns.

@@ -34,6 +34,7 @@ for corner in slow fast; do
   FLOW_RC_RULES=$rules/rules.openrcx.sky130A.$rc.calibre \
   FLOW_ODB=$results/6_final.odb \
   FLOW_SDC=flow/lamwell_cal.sdc \
+  FLOW_SPEF=$work/6_final_$corner.spef \
   FLOW_REPORT=$work/timing_$corner.rpt \
     openroad -no_init -exit scripts/flow_timing.tcl > "$work/timing_$corner.log" 2>&1 || {
       tail -n 20 "$work/timing_$corner.log"

@@ -11,6 +11,8 @@ import re
 import sys
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
+OPEN = re.compile(r"^open drivers (\d+)$")
+UNANNOTATED = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.$")
 VIOLATION = re.compile(r"^violation type: \S.*$")
 DETAIL = re.compile(r"^\s+(srcs: .*|bbox = .*|congestion information: .*)$")
 ANTENNA = re.compile(r"^antenna_nets (\d+)$")
@@ -33,6 +35,15 @@ def corner_slacks(text, corner, path):
     lines = text.splitlines()
     if not lines or lines[0] != f"corner {corner}":
         raise ReportError(f"{path} is not the report of corner {corner}")
+    open_drivers = [int(match.group(1)) for match in map(OPEN.match, lines) if match]
+    annotation = {bool(match.group(2)): int(match.group(1)) for match in map(UNANNOTATED.match, lines) if match}
+    if len(open_drivers) != 1 or len(annotation) != 2:
+        raise ReportError(f"{path} has no parasitic annotation summary")
+    # every driver with a wire must carry the routed parasitics
+    if annotation[False] != open_drivers[0] or annotation[True]:
+        raise ReportError(f"{path}: {annotation[False]} drivers unannotated and {annotation[True]} "
+                          f"partially, against {open_drivers[0]} left open")
+
     found = {}
     for line in lines:
         match = SLACK.match(line)

@@ -32,7 +32,8 @@ def antenna(tmp_path, nets=0):
 
 def timing(tmp_path, corner, setup, hold):
     path = tmp_path / f"timing_{corner}.rpt"
-    path.write_text(f"corner {corner}\nliberty x.lib\nrc x.calibre\n"
+    path.write_text(f"corner {corner}\nliberty x.lib\nrc x.calibre\nopen drivers 1\n"
+                    "Found 1 unannotated drivers.\nFound 0 partially unannotated drivers.\n"
                     f"worst slack max {setup}\nworst slack min {hold}\n")
     return path
 
@@ -43,12 +44,12 @@ def test_known_answer(tmp_path):
     result, values = figures([("slow", CASES / "timing_slow.rpt"), ("fast", CASES / "timing_fast.rpt")],
                              empty, antenna(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert values["setup_slack_slow_ns"] == 9.647
-    assert values["hold_slack_slow_ns"] == 0.664
-    assert values["setup_slack_fast_ns"] == 9.855
-    assert values["hold_slack_fast_ns"] == 0.288
-    assert values["setup_slack_ns"] == 9.647
-    assert values["hold_slack_ns"] == 0.288
+    assert values["setup_slack_slow_ns"] == 9.575
+    assert values["hold_slack_slow_ns"] == 0.682
+    assert values["setup_slack_fast_ns"] == 9.829
+    assert values["hold_slack_fast_ns"] == 0.296
+    assert values["setup_slack_ns"] == 9.575
+    assert values["hold_slack_ns"] == 0.296
     assert values["route_violations"] == 0
 
 
@@ -91,9 +92,13 @@ def test_garbled_reports_fail(tmp_path):
 
     text = (CASES / "timing_slow.rpt").read_text()
     for garbled in (text.replace("worst slack min", "worst slack minimum"),
-                    text.replace("worst slack max 9.647", "worst slack max INF"),
-                    text.replace("worst slack max 9.647", "worst slack max 1e+30"),
-                    text.replace("worst slack max 9.647", "worst slack max 9.6.47"),
+                    text.replace("worst slack max 9.575", "worst slack max INF"),
+                    text.replace("worst slack max 9.575", "worst slack max 1e+30"),
+                    text.replace("worst slack max 9.575", "worst slack max 9.5.75"),
+                    text.replace("Found 2 unannotated", "Found 75 unannotated"),
+                    text.replace("Found 0 partially", "Found 3 partially"),
+                    text.replace("open drivers 2\n", ""),
+                    text.replace("Found 0 partially unannotated drivers.\n", ""),
                     text + "worst slack max 1.0\n",
                     text.replace("corner slow", "corner fast"),
                     ""):
