@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Reset test of the calibration logic in Icarus, on its RTL and on the flow's synthesised netlist.
 
-Every flip-flop starts unknown, as Icarus leaves it. Each scenario of benches/reset_tb.sv ends just
-before the rising edge that follows the second falling edge after start has fallen, and prints the
-outputs there. Every output bit that is x or z counts.
+Every flip-flop starts unknown, as Icarus leaves it, and every output bit that is still x or z at
+the testbench's check counts.
 """
 import argparse
 import os
@@ -13,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-SCENARIOS = ("first_rise", "first_fall", "stopped_low", "stopped_high")
+SCENARIOS = ("first_rise", "first_fall", "stopped_low", "stopped_high", "running_pulse")
 OUTPUTS = (("code", 4), ("cal_active", 1), ("ready", 1), ("cal_fail", 1))
 TESTBENCH = "benches/reset_tb.sv"
 RTL = "rtl/lamwell_cal.sv"

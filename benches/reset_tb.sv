@@ -28,8 +28,7 @@ module reset_tb;
     endtask
 
     // stimulus
-    // The replica latch is unknown until start forces its fail level, so rep_q starts at x
-    // wherever start is not already high at power-up.
+    // rep_q is taken as unknown until start and as the fail level from then on.
     initial begin
         if (!$value$plusargs("scenario=%s", scenario))
             $fatal(1, "reset_tb: no +scenario given");
@@ -48,6 +47,10 @@ module reset_tb;
         else if (scenario == "stopped_high") fork
             begin start = 1'b0; rep_q = 1'bx; #20 start = 1'b1; rep_q = 1'b0; #2 start = 1'b0; end
             run_clock(100.0, 1'b1);
+        join
+        else if (scenario == "running_pulse") fork
+            begin start = 1'b0; rep_q = 1'bx; #130 start = 1'b1; rep_q = 1'b0; #2 start = 1'b0; end
+            run_clock(HALF, 1'b0);
         join
         else
             $fatal(1, "reset_tb: unknown scenario %0s", scenario);
