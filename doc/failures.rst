@@ -345,6 +345,13 @@ Leakage bench on removed nodes
    warned of each missing node. They now start the column keepers instead, and the bench reads
    0.432 uA at ff_hot.
 
+Calibration logic timed without its wires
+   The first per-corner timing of the routed calibration logic ran extract_parasitics and then
+   reported slack, which read 0.288 ns of hold at ff_100C_1v65. The extraction lands in OpenRCX's own
+   database, so every one of the 75 drivers was still unannotated and the timer saw pin loads alone.
+   The timing script now writes the extraction as a SPEF and reads it back, and the figure script fails
+   unless the only unannotated drivers are the outputs left open. Hold then reads 0.296 ns.
+
 Model read slice at the default trtol
    The model bench's read slice has no XSPICE device, so ngspice kept its default trtol of 7, while the
    macro benches run at 1 because of their bridges and d_cosim. At tt the slice took a single 2 ns
