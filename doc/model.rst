@@ -90,7 +90,9 @@ ss_cold  6           6                19.390        19.472             0.42
 Note that the macro's kept code hardly follows its replica cell today. In copies of the design
 with the replica access device lengthened, simulated with the schematic row at tt, the macro kept
 the same code 5 as the model at 0.6 um (half the cell's read current, 0.24% apart) and at 1.5 um
-(a quarter, 0.33% apart), so the bench does not see a replica slip of that size.
+(a quarter, 0.33% apart). At 4 um (a tenth) the macro kept code 7 against the model's 5, and
+the bench read 13.8%, which is still inside the 15% of the specification, so the model bench catches
+only a replica that carries less than about a tenth of a cell's current.
 
 make model-sweep calibrates the model at every supply and temperature of the specification's range
 (typical process) and writes doc/model_sweep.txt.
