@@ -357,3 +357,20 @@ Model read slice at the default trtol
    macro benches run at 1 because of their bridges and d_cosim. At tt the slice took a single 2 ns
    step through the rise of sae, read sae at code 6 0.64 ns late and a line step of 0.69 ns against
    0.47 ns, and the model missed the macro's access by 12%. The slice sets trtol to 1.
+
+Calibration logic on VPB (fourth attempt at ss_cold)
+   The synthesised logic was moved to VPB behind three level shifters on clk, start and rep_q (lvt
+   pull-downs into a current-limited pfet latch, preset high while VDD is low), with inverters back
+   to VDD on its outputs. On transistors it kept code 7 with no late code bit at all five corners,
+   its code settled 1.6 to 4.9 ns after the falling edge, and the leakage bench read 0.437 uA at
+   ff_hot with 1.1 nA for the logic. The stress bench then read 1.992 V at ff_hot and 2.165 V at
+   ss_cold. Every device over 1.8 V was inside a kit cell, while the shifters and output inverters
+   stayed at or below 1.786 V. The internal node of a series stack is cut off from both rails when
+   the gates of the stack switch together, and their overlap and channel charge carry it past the
+   rail: an internal pfet node of the synchroniser's dfstp_1 reached 2.15 V, 0.55 V above VPB, at
+   ss_cold, and the stack nodes of a nand4_1 fell to -0.40 V under an output at 1.6 V at ff_hot.
+   Alone at 1.6 V with every input switching in 150 ps, nand4_1, nand2_1 and nor2_1 nodes reached
+   -0.39, -0.28 and 1.90 V at ff_hot. The kit cells cannot keep within 1.8 V on a 1.6 V supply, so
+   the logic stays on VDD, where the stress row is met and cal_transistor_code and
+   cal_transistor_settle stay open at ss_cold. A logic rail near 1.2 to 1.3 V, inside the kit's
+   ss_n40C_1v28 file and with its stack overshoot below 1.8 V, is the route left.
