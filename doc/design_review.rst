@@ -27,8 +27,8 @@ A state of "open" means the covering run is not built yet, and the item is on si
      - high
      - The replica column has the data column's set-reset latch, held from one sae to the next and
        forced to fail by start.
-     - project row replica_held (function bench, every corner); the planted fault that removes the
-       latch is open
+     - project rows replica_held (function bench, every corner) and replica_held_slice (sense bench,
+       tt); the planted fault replica_no_latch, which removes the latch, fails replica_held_slice
    * - R3
      - Starving only the NMOS slows only falling edges, so half the stages of an inverter chain do not
        add delay and the guard step adds nothing.
@@ -64,14 +64,16 @@ A state of "open" means the covering run is not built yet, and the item is on si
      - medium
      - start sets both synchroniser stages asynchronously, and the code returns to 0 at the next rising
        edge.
-     - logic bench and reset test, open
+     - logic bench (start with the clock stopped, a 20 ns pulse, start during a read) and the reset
+       test on the RTL and the flow's netlist from the first edge with start high, met
    * - R8
      - Ready one cycle early with code k still applied passes every row, and the cycle count was taken
        from the synchronised fall.
      - medium
      - Cycles counted from the rise of a one-cycle request; ready changes with the guarded code, never
        before it.
-     - calibration_cycles row (function bench); the logic bench is open
+     - calibration_cycles row (function bench); the logic bench's guard case, which the planted fault
+       cal_early_ready fails
    * - R9
      - The write word line fell about 1 ns after clk fell, while the reopened latches passed the next
        word's data.
@@ -287,8 +289,8 @@ Review of the corner closure
 The review of the corner closure read the landed macro from its own function bench at ss_cold and
 its stress bench, and raised R25 to high. The fixes below were simulated on the read slices, the control block,
 the wells and stress benches and the whole macro, and each covering figure is from the complete
-sign-off run of this cut unless the row names another run. R31, the calibration logic at its own
-supply, belongs to the logic's own work and stays open with it.
+sign-off run of this cut unless the row names another run. R31 was answered with the
+calibration logic's own work, and its figures name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +330,20 @@ supply, belongs to the logic's own work and stays open with it.
        clk is low. act keeps its pull-up in a VDD n-well. Dormant leakage is 0.432 uA at ff_hot
        (leakage bench alone on commit 24646f1).
      - leakage and leakage_blocks at ff_hot, met (the plan's 0.42 uA missed by 12 nA)
+   * - R31
+     - At ss, 0.95 V, 0 C a kit dfxtp_1 takes 23 ns from clock to output, so the calibration logic on
+       transistors keeps code 0 instead of 7, and no Liberty file of the kit reaches its supply.
+     - high
+     - Not fixed. The logic on VPB behind level shifters on clk, start and rep_q, with inverters back
+       to VDD, kept code 7 with no late bit at every corner and 0.437 uA of dormant leakage at ff_hot,
+       but put 1.99 V (ff_hot) and 2.17 V (ss_cold) across devices inside the kit cells, whose stack
+       nodes overshoot their 1.6 V rails (failure notes). The logic stays on VDD, where stress is met.
+       The flow is timed with the 1.6 V files of that route (setup slack 9.575 ns, hold 0.296 ns,
+       no route violation), which the VDD logic does not see. A rail near 1.2 to 1.3 V is the route
+       left.
+     - cal_transistor_code and cal_transistor_settle (cal_cells bench), open at ss_cold; flow_setup,
+       flow_hold and flow_violations (flow bench), met at the 1.6 V files; the VPB figures come from
+       cal_cells, leakage and stress runs of that route alone
    * - R32
      - The sign-off run took 350 core-minutes against 200.
      - medium
