@@ -74,7 +74,12 @@ on signoff/pending with its reason.
 | act_to_wlen (project, control bench) | at most 4.2 ns | 2.64 at tt, 6.78 at ss_cold, 1.63 at ff_hot, 3.40 at fs_cold, 3.08 at sf_hot | open |
 | cal_transistor_code (project) | 0 | 0 at tt, ff_hot, fs_cold, sf_hot; 7 at ss_cold (code 0 kept instead of 7) | open |
 | cal_transistor_settle (project) | 0 | 0 at every corner but ss_cold (1) | open |
-| model_access, logic_bench, logic_reset, flow_* | | not built | open |
+| model_access | at most 15% at tt | 0.56% at tt (model 6.189 ns, transistors 6.224 ns, both code 6); 0.42% at ss_cold (model bench alone) | met |
+| replica_held_slice (project) | 0 | 0 at tt (sense bench alone, nominal sample) | met |
+| logic_bench | 0 | 0 failures over 12 cases (logic bench alone) | met |
+| logic_reset | 0 | 0 unknown outputs, RTL and the flow's netlist, 5 start cases (reset bench alone) | met |
+| flow_violations | 0 | 0 (flow bench alone) | met |
+| flow_setup, flow_hold | at least 0 ns | setup 9.575 ns (slow), hold 0.296 ns (fast), with the 1.6 V files (flow bench alone) | met, at a supply the logic does not see yet |
 
 The complete run read 1.800 to 1.816 V of stress, the worst on the header latch's xhp0 from gate to
 source at the start of the first access, because hgb was kicked about 0.2 V below VSS when clkb
@@ -223,6 +228,8 @@ ss_cold and 0.0 ns at ff_hot). The benches change inputs 1 ns after each rising 
 |---|---|
 | spice/ | one subcircuit a block, hand-written |
 | rtl/ | the calibration FSM |
+| model/ | the real-number SystemVerilog model |
+| flow/ | the stock flow's configuration, constraints and run script for the calibration logic |
 | benches/ | ngspice decks, the d_cosim hook-up and the stress scan |
 | scripts/ | the synthesis of the FSM into kit cells, the bench stimulus generator, bench times, the read plot |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
@@ -232,3 +239,10 @@ ss_cold and 0.0 ns at ff_hot). The benches change inputs 1 ns after each rising 
 The tools used are those of the machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys, the SKY130
 kit under PDK_ROOT, patch, and Python 3 with numpy and pytest (and matplotlib for the read plot only).
 The test target installs pytest when it is missing.
+
+The calibration logic is also taken through the stock OpenROAD-flow-scripts flow on sky130hd
+(`make flow`, about 2 minutes on one core) with the ss_n40C_1v60 and ff_100C_1v65 files and a 5%
+derate, and its reset test runs in Icarus on the RTL and on the flow's synthesised netlist
+(`make reset`). The real-number model and its benches are described in doc/model.rst, and
+`make model-sweep` (about 25 minutes on one core) records the kept code against supply and
+temperature in doc/model_sweep.txt.
