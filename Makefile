@@ -7,6 +7,7 @@ all: cal vectors layout
 include mk/cal.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/margin.mk
 
 VECTOR_BENCHES := function access sense cross disturb stress
 
