@@ -20,6 +20,12 @@ rsae sae_src sae 100
 .csparam end_at = {read_end}
 .csparam trial_end = {probe_at + probe_width}
 .csparam supply_level = {vdd}
+.csparam one_rise = {first + well_wait + sae_at - sae_ramp/2}
+.csparam one_high = {first + well_wait + sae_at + sae_ramp/2}
+.csparam one_end = {first + read_end}
+.csparam zero_rise = {third + well_wait + sae_at - sae_ramp/2}
+.csparam zero_high = {third + well_wait + sae_at + sae_ramp/2}
+.csparam zero_end = {third + read_end}
 
 .control
 save v(vdd) v(sae) v(wlen) v(xrow.wl) v(bl15) v(blb15) v(xcol15.s) v(xcol15.sb) v(dout15)
@@ -89,11 +95,15 @@ while trial lt 11
 end
 let offset = (low + high)/2
 
-* reads with the forcing released
+* reads with the forcing released, and without the offset window's sae, which would leave the
+* latch of floating bitlines unresolved and the pair a few mV apart at ss_cold
 alter rforce_bl = 1e12
 alter rforce_blb = 1e12
 alter vforce_bl = $&supply
 alter vforce_blb = $&supply
+let one_fall = one_end + 0.1n
+let zero_fall = zero_end + 0.1n
+alter @vsae[pwl] = [ 0 0 $&one_rise 0 $&one_high $&supply $&one_end $&supply $&one_fall 0 $&zero_rise 0 $&zero_high $&supply $&zero_end $&supply $&zero_fall 0 ]
 let read_stop = third_at + 30n
 tran 0.1n $&read_stop
 let sae_one = -1
