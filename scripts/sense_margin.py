@@ -187,7 +187,7 @@ def record(corners, out):
      - samples
      - smallest split less offset
      - smallest split
-     - largest offset
+     - largest offset, either sign
      - read errors
 """ + "\n".join(rows) + """
 

@@ -105,3 +105,25 @@ def test_missing_sample_log_fails(tmp_path):
 def test_no_samples_fails():
     with pytest.raises(ValueError, match="no samples"):
         sense_margin.summarize({})
+
+
+def test_record_lists_each_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(sense_margin, "BUILD", tmp_path)
+    timing = sense_margin.figures((CASES / "timing.log").read_text(), sense_margin.TIMING_FIGURES)
+    for corner, offset in (("tt", 5.0), ("ss_cold", -12.0)):
+        summary = sense_margin.summarize({"1": sample(offset, 140.0, 60.0)})
+        summary.update(corner=corner, timing=timing, command=f"signoff sim margin --corner {corner}")
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "summary.json").write_text(sense_margin.json.dumps(summary))
+    out = tmp_path / "record.rst"
+    sense_margin.record(["tt", "ss_cold"], out)
+    text = out.read_text()
+    assert "   * - tt\n     - 1\n     - 65.0 (sample 1, read of 0)" in text
+    assert "   * - ss_cold\n     - 1\n     - 48.0 (sample 1, read of 0)" in text
+    assert "--corner ss_cold" in text
+
+
+def test_record_without_summary_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sense_margin, "BUILD", tmp_path)
+    with pytest.raises(OSError):
+        sense_margin.record(["tt"], tmp_path / "record.rst")
