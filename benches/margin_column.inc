@@ -52,7 +52,7 @@ vforce_blb force_blb 0 {vdd}
 rforce_bl force_bl bl15 1e12
 rforce_blb force_blb blb15 1e12
 
-* drawn row, its p-well hold off as once vdd is up
+* drawn row, its p-well hold at vnb as once vdd is up
 * Columns 0 to 13 are not simulated, so their bitlines stay at vdd. Column 14 holds the opposite
 * data, so its blb14, which runs beside blb15, falls while blb15 is the high side of a read of 0.
 xrow sel wlen vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
