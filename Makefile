@@ -8,6 +8,7 @@ include mk/cal.mk
 include mk/layout.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/margin.mk
 
 VECTOR_BENCHES := function access sense cross disturb stress
 
