@@ -49,7 +49,9 @@ A state of "open" means the covering run is not built yet, and the item is on si
      - medium-high
      - lvt cell NMOS, a replica access device lengthened to a cell about 3 sigma weak, a larger replica
        amplifier with a built-in offset.
-     - sense_mismatch row; the 100-sample make target is open
+     - sense_mismatch row; make sense-margin (outside CI, 100 samples of column 15 with sae at the
+       nominal calibration's time): smallest split at sae less the amplifier offset 372.2 mV at tt and
+       400.7 mV at ss_cold, largest offset 27.8 mV, no read error; sf_hot not run
    * - R6
      - At slow PMOS corners the level shifters are slow, so the wells are still moving when a
        fixed-delay wlen rises.

@@ -122,6 +122,17 @@ from a `signoff sim` run of the sense bench of an earlier cut, with the schemati
 
 ![calibrated read at tt](doc/read_tt.png)
 
+## Sense margin
+
+The sense margin of design review R5 is a recorded sweep outside CI (`make sense-margin`,
+configuration sweeps/lamwell_margin.toml, record doc/sense_margin.rst). Column 15 is read with its
+drawn row from the extraction, its neighbour columns and the other rows' measured bitline loads,
+and the data amplifier's offset is found in the same run by a bisection on the bitlines. sae is placed
+where the nominal calibration puts it, the first replica pass plus one delay-line step, and is not
+timed again by each sample's own replica. Over 100 samples the smallest split at sae less the offset
+is 372.2 mV at tt and 400.7 mV at ss_cold, the largest offset is 27.8 mV, and no read fails. sf_hot has
+not run.
+
 ## Crossings
 
 Two of the crossing cases of the design review have run, outside CI, on commit abe2090 with
