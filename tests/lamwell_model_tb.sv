@@ -94,6 +94,14 @@ module lamwell_model_tb;
         edges = 1;
     endtask
 
+    // a one-cycle request and the calibration it starts, counted from the request's rise
+    task automatic calibrate(output int edges);
+        int more;
+        request(edges);
+        wait_ready(more);
+        edges += more;
+    endtask
+
     real dout_changed_at = 0.0;
 
     always @(dout)
@@ -166,12 +174,7 @@ module lamwell_model_tb;
         check_calibrated("start_pulse_20ns", edges + 1);
 
         // normal pass, counted from the rise of a one-cycle request
-        request(edges);
-        begin
-            int more;
-            wait_ready(more);
-            edges += more;
-        end
+        calibrate(edges);
         check_calibrated("normal_pass", edges);
         report("cal_fail_low", cal_fail === 1'b0, $sformatf("cal_fail %b", cal_fail));
 
@@ -203,24 +206,14 @@ module lamwell_model_tb;
 
         // code 15 the first pass
         model.replica_pass_ns = model.sae_ns(15) - 0.001;
-        request(edges);
-        begin
-            int more;
-            wait_ready(more);
-            edges += more;
-        end
+        calibrate(edges);
         check_calibrated("first_pass_code15", edges);
         report("first_pass_code15_fail", cal_fail === 1'b1 && model.cal.code === 4'd15,
                $sformatf("cal_fail %b, code %0d", cal_fail, model.cal.code));
 
         // no code passes
         model.replica_pass_ns = 1.0e6;
-        request(edges);
-        begin
-            int more;
-            wait_ready(more);
-            edges += more;
-        end
+        calibrate(edges);
         check_calibrated("no_pass", edges);
         report("no_pass_fail", cal_fail === 1'b1 && model.cal.code === 4'd15,
                $sformatf("cal_fail %b, code %0d", cal_fail, model.cal.code));
