@@ -22,6 +22,10 @@ RAMP_START_HIGH_NS = 70.0
 START_EDGE = 0
 FIRST_TRIAL_EDGE = 3
 CAL_EDGES = 21
+# The slices (sense, cross, disturb) wait a shorter time: in the complete sign-off run of b9a1d75
+# ready rose by edge 10.5 (code 8) in every sample of the sense slice at every corner, and each slice
+# fails when ready is not high before its first access. The whole macro keeps the full wait.
+SLICE_CAL_EDGES = 15
 
 READ, WRITE = "r", "w"
 CHECKER = (0xAAAA, 0x5555)
@@ -64,13 +68,13 @@ def stress_ops():
 
 
 BENCHES = {
-    # name: (operations, first access edge, start held high through the accesses)
-    "function": (function_ops, CAL_EDGES + 1, False),
-    "access": (access_ops, CAL_EDGES + 1, False),
-    "sense": (sense_ops, CAL_EDGES + 1, False),
-    "cross": (sense_ops, FIRST_TRIAL_EDGE, False),
-    "disturb": (disturb_ops, CAL_EDGES + 1, False),
-    "stress": (stress_ops, 1, True),
+    # name: (operations, first access edge, start held high through the accesses, calibration edges)
+    "function": (function_ops, CAL_EDGES + 1, False, CAL_EDGES),
+    "access": (access_ops, CAL_EDGES + 1, False, CAL_EDGES),
+    "sense": (sense_ops, SLICE_CAL_EDGES + 1, False, SLICE_CAL_EDGES),
+    "cross": (sense_ops, FIRST_TRIAL_EDGE, False, SLICE_CAL_EDGES),
+    "disturb": (disturb_ops, SLICE_CAL_EDGES + 1, False, SLICE_CAL_EDGES),
+    "stress": (stress_ops, 1, True, None),
 }
 
 
@@ -84,7 +88,7 @@ def edge_time_ns(edge):
 
 def vectors(name):
     """Return the vector lines, the labelled edges and the edge count of one bench."""
-    make_ops, first_edge, hold_start = BENCHES[name]
+    make_ops, first_edge, hold_start, cal_edges = BENCHES[name]
     ops = make_ops()
     lines = []
 
@@ -107,11 +111,11 @@ def vectors(name):
 
     edges = {"first_access_edge": first_edge, "last_access_edge": last_edge}
     if not hold_start:
-        edges.update(start_edge=START_EDGE, first_trial_edge=FIRST_TRIAL_EDGE, cal_edges=CAL_EDGES)
+        edges.update(start_edge=START_EDGE, first_trial_edge=FIRST_TRIAL_EDGE, cal_edges=cal_edges)
     for index, access in enumerate(ops):
         if access[3]:
             edges[f"{access[3]}_edge"] = first_edge + index
-    return lines, edges, (last_edge if hold_start else max(last_edge, CAL_EDGES)) + 2
+    return lines, edges, (last_edge if hold_start else max(last_edge, cal_edges)) + 2
 
 
 def include(name, edges, clock_edges):

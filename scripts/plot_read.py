@@ -17,7 +17,8 @@ import numpy as np  # noqa: E402
 
 NETS = {"clk": "v(clk)", "act": "v(xper.act)", "wlen": "v(wlen)", "word line": "v(xrow1.wl)",
         "sae": "v(xper.sae)", "rbl": "v(rbl)", "bl0": "v(bl0)", "blb0": "v(blb0)", "dout0": "v(dout0)"}
-READ_EDGE = 25  # the read of word 1, from tests/cases/sense.inc
+READ_EDGE = 19  # the read of word 1, read_zeros_edge of tests/cases/sense.inc
+# (doc/read_tt.png was plotted from an earlier sense slice whose reads came at edges 24 and 25)
 CLOCK_START, PERIOD = 100e-9, 50e-9
 
 

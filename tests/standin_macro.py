@@ -49,7 +49,7 @@ def standin(bench, first_pass=6, cal_fail=False, drop=(), slow_bit=None, late_en
     drop leaves nets out of the stand-in, slow_bit = (bit, extra_ns, value) delays that
     bit of dout when it takes that value, and late_end = {operation: ns} moves the fall of
     wlen of those operations of the bench to that time after their edge."""
-    make_ops, first_edge, _ = vectors.BENCHES[bench]
+    make_ops, first_edge = vectors.BENCHES[bench][:2]
     ops = make_ops()
     last_edge = first_edge + len(ops) - 1
     clock_edges = last_edge + 2

@@ -148,8 +148,9 @@ power-up and passives against transistors have not run, and stay on signoff/pend
 The macro benches and the slices use KLU with device bypass and rshunt = 1e10 (benches/lamwell_solver.inc).
 On the calibrated read slice at tt, the same deck with the default solver and with these options
 kept code 3 and 0 bit errors, and clk to sae was 4.360 and 4.358 ns and clk to dout 5.852 and
-5.853 ns (measured on an earlier cut). A whole-macro run holds about 3 GB with the extracted row, so
-CI runs one sign-off job per 3.5 GB of memory (6 jobs on this machine's 23 GB).
+5.853 ns (measured on an earlier cut). A whole-macro run holds 3.0 GB with the extracted row and a
+slice 1.5 GB, so CI runs as many sign-off jobs as whole-macro runs fit beside 1.5 GB for the system,
+and leaves one core to the tests (7 jobs on this machine's 8 cores and 23.5 GB).
 
 The in-session sign-off run of commit abe2090 took 74 minutes of wall time with 6 jobs on 8 cores and
 414 core-minutes, against the CI budget of 200 core-minutes, which is missed. Its bench times, from
@@ -168,7 +169,9 @@ scripts/bench_times.py:
 | snm | 150 | 4.5 | 0.0 |
 | cal_cells, control, leakage, array_leakage, bitline | 17 | 8.7 | 1.3 |
 
-CI prints every bench's time and their sum at its end.
+CI prints every bench's time and their sum at its end. Sign-off starts benches in the order of
+their rows, so the long cross_read runs come first of the project's rows, and the project's tests
+run beside the sign-off on a core that its jobs leave free.
 
 ## Commands
 
