@@ -389,6 +389,60 @@ calibration logic's own work, and its figures name their runs.
      - The bitlines sit a quarter pitch in from the cell edges with a VSS shield between each pair.
        The pair coupling is 0.0201 of bl0's own wire (row sign-off).
      - row_wiring.pair_ratio (project row bitline_pair) in signoff/lamwell_row.toml, met
+   * - R39
+     - The macro carries its bitline wire twice: the periphery's 25 fF estimate beside every extracted
+       row's own wire.
+     - medium
+     - Not answered yet. The periphery still adds the estimate.
+     - access, energy and function at their corners, open
+   * - R40
+     - Sense timing calibrated cold misreads hot: the delay line spans pfet edges and shifters, the
+       bitline is lvt cell current.
+     - high
+     - Not answered yet.
+     - cross_read at ss and ff, open (pending row cross_read)
+   * - R41
+     - Reads and writes end on long-nfet timers, not on completion; writes at ss_cold are ended by the
+       clock's fall.
+     - high
+     - Not answered yet.
+     - write_end_ns (no row yet), sae_width, replica_held and access_end, open
+   * - R42
+     - The replica result is dropped on the edge that samples it.
+     - medium
+     - Not answered yet. The calibration logic as transistors still runs on VDD (R31).
+     - cal_cells at ff_hot and ss_cold, open
+   * - R43
+     - Energy per read leaves out the calibration logic.
+     - medium
+     - Not answered yet.
+     - read_energy at tt with the logic's share, open
+   * - R44
+     - Dormant leakage is taken in one chosen state, with little room left.
+     - medium
+     - Not answered yet.
+     - leakage at ff_hot in each state, open
+   * - R45
+     - Device stress has no margin, and the replica p-well has no hold.
+     - medium
+     - Not answered yet (pending rows shifter_overshoot and replica_pwell_hold).
+     - stress at 1.75 V, open
+   * - R46
+     - At ss_cold the read is set by the delay line's steps and a serial well wait, not by the bitline.
+     - high
+     - Not answered yet.
+     - access at ss_cold and sense_mismatch, open
+   * - R47
+     - CI time will not hold the parts still to come.
+     - medium
+     - Partly. After a CI run on the model, flow and faults ran out of its 120 minutes (the function
+       bench took 42 minutes at tt alone on the machine, against at most 31.9 a corner with six jobs in
+       the run of abe2090), the sign-off runs one job per 3.1 GB of memory and leaves one core to the
+       project's tests, which run beside it; cross_read starts first of the project's rows; the slices
+       (sense, cross_read, disturb) wait 15 edges for calibration, not 21, and fail when ready is not
+       high a cycle before their first access. The function bench already saves only what its figures
+       read; cross_read does not yet share its calibration with sense.
+     - CI's printed bench times and core-minute sum, open (pending row ci_budget)
 
 Changes to the plan since the review
 ------------------------------------

@@ -22,10 +22,13 @@ RAMP_START_HIGH_NS = 70.0
 START_EDGE = 0
 FIRST_TRIAL_EDGE = 3
 CAL_EDGES = 21
-# The slices (sense, cross, disturb) wait a shorter time: in the complete sign-off run of b9a1d75
-# ready rose by edge 10.5 (code 8) in every sample of the sense slice at every corner, and each slice
-# fails when ready is not high before its first access. The whole macro keeps the full wait.
-SLICE_CAL_EDGES = 15
+# The function bench and the slices (sense, cross, disturb) wait a shorter time: in the complete
+# sign-off run of b9a1d75 ready rose by edge 10.5 (code 8) in every sample of the sense slice at
+# every corner, and by edge 11 (code 8) in the function bench at ff_hot. Each of them fails when
+# ready is not high a cycle before its first access, so a calibration of more than 11 trials, which
+# the specification's bound of 24 cycles allows, needs a longer wait here. The access benches keep
+# the full wait.
+SHORT_CAL_EDGES = 15
 
 READ, WRITE = "r", "w"
 CHECKER = (0xAAAA, 0x5555)
@@ -69,11 +72,11 @@ def stress_ops():
 
 BENCHES = {
     # name: (operations, first access edge, start held high through the accesses, calibration edges)
-    "function": (function_ops, CAL_EDGES + 1, False, CAL_EDGES),
+    "function": (function_ops, SHORT_CAL_EDGES + 1, False, SHORT_CAL_EDGES),
     "access": (access_ops, CAL_EDGES + 1, False, CAL_EDGES),
-    "sense": (sense_ops, SLICE_CAL_EDGES + 1, False, SLICE_CAL_EDGES),
-    "cross": (sense_ops, FIRST_TRIAL_EDGE, False, SLICE_CAL_EDGES),
-    "disturb": (disturb_ops, SLICE_CAL_EDGES + 1, False, SLICE_CAL_EDGES),
+    "sense": (sense_ops, SHORT_CAL_EDGES + 1, False, SHORT_CAL_EDGES),
+    "cross": (sense_ops, FIRST_TRIAL_EDGE, False, SHORT_CAL_EDGES),
+    "disturb": (disturb_ops, SHORT_CAL_EDGES + 1, False, SHORT_CAL_EDGES),
     "stress": (stress_ops, 1, True, None),
 }
 

@@ -97,6 +97,14 @@ def test_function_kept_code(tmp_path, first_pass, code, cycles):
     assert figures["repq_held_errors"] == 0
 
 
+def test_function_late_ready(tmp_path):
+    """Twelve trials put ready past the bench's wait, so every read counts wrong."""
+    result, figures = run_bench(tmp_path, "function", first_pass=12)
+    assert figures["code"] == 13
+    assert figures["bit_errors"] == 512
+    assert figures["reads_checked"] == 0
+
+
 def test_function_missing_node(tmp_path):
     # the stand-in without its sense-enable net: no trial, split or width may pass
     result, figures = run_bench(tmp_path, "function", drop=("sae",))
