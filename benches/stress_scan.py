@@ -175,61 +175,72 @@ def flatten(top, subcircuits, globals_):
 # raw file
 
 def read_raw(path):
-    """Return (names, data) of the first transient plot, data[variable, point]."""
+    """Return (names, data) of the first transient plot, data[variable, point].
+
+    The file is read a line at a time into one preallocated array: a stress raw file holds some
+    26 million numbers, and a list of their strings took 4.7 GB."""
     if not os.path.isfile(path):
         raise ScanError(f"missing raw file {path}")
     with open(path, errors="replace") as handle:
-        lines = handle.read().splitlines()
-    index = 0
-    while index < len(lines):
-        header = {}
-        while index < len(lines) and not lines[index].startswith(("Variables:", "Binary:")):
-            key, _, value = lines[index].partition(":")
-            header[key.strip().lower()] = value.strip()
-            index += 1
-        if index >= len(lines):
-            break
-        if lines[index].startswith("Binary:"):
-            raise ScanError(f"{path} is binary; the deck must set filetype=ascii")
-        if "no. variables" not in header or "no. points" not in header:
-            raise ScanError(f"{path} lacks the variable or point count")
-        try:
-            count = int(header["no. variables"])
-            points = int(header["no. points"])
-        except ValueError:
-            raise ScanError(f"{path} has a garbled variable or point count")
-        names = []
-        for offset in range(1, count + 1):
-            words = lines[index + offset].split() if index + offset < len(lines) else []
-            if len(words) < 2 or words[0] != str(offset - 1):
-                raise ScanError(f"{path} variable list is garbled at line {index + offset + 1}")
-            names.append(words[1].lower())
-        index += count + 1
-        if index >= len(lines) or not lines[index].startswith("Values:"):
-            raise ScanError(f"{path} has no Values section after its variables")
-        index += 1
-        tokens = []
-        while index < len(lines) and len(tokens) < points * (count + 1):
-            if lines[index].strip():
-                tokens.extend(lines[index].split())
-            index += 1
-        if len(tokens) != points * (count + 1):
-            raise ScanError(f"{path} holds {len(tokens)} numbers where "
-                            f"{points} points of {count} variables need {points * (count + 1)}")
-        if "complex" in header.get("flags", ""):
-            raise ScanError(f"{path} holds a complex plot, not a transient")
-        try:
-            table = np.array(tokens, dtype=float).reshape(points, count + 1)
-        except ValueError:
-            raise ScanError(f"{path} holds a value that is not a number")
-        if header.get("plotname", "").lower().startswith("transient"):
-            if points < 2 or names[0] != "time":
-                raise ScanError(f"{path} transient has no time axis")
-            if not np.all(np.isfinite(table)):
-                raise ScanError(f"{path} holds a value that is not finite")
-            if np.any(np.diff(table[:, 1]) < 0):
-                raise ScanError(f"{path} time axis runs backwards")
-            return names, table[:, 1:].T
+        lines = enumerate(handle, start=1)
+        number, line = next(lines, (0, None))
+        while line is not None:
+            header = {}
+            while line is not None and not line.startswith(("Variables:", "Binary:")):
+                key, _, value = line.partition(":")
+                header[key.strip().lower()] = value.strip()
+                number, line = next(lines, (number, None))
+            if line is None:
+                break
+            if line.startswith("Binary:"):
+                raise ScanError(f"{path} is binary; the deck must set filetype=ascii")
+            if "no. variables" not in header or "no. points" not in header:
+                raise ScanError(f"{path} lacks the variable or point count")
+            try:
+                count = int(header["no. variables"])
+                points = int(header["no. points"])
+            except ValueError:
+                raise ScanError(f"{path} has a garbled variable or point count")
+            names = []
+            for offset in range(count):
+                number, line = next(lines, (number + 1, None))
+                words = line.split() if line is not None else []
+                if len(words) < 2 or words[0] != str(offset):
+                    raise ScanError(f"{path} variable list is garbled at line {number}")
+                names.append(words[1].lower())
+            number, line = next(lines, (number, None))
+            if line is None or not line.startswith("Values:"):
+                raise ScanError(f"{path} has no Values section after its variables")
+            needed = points * (count + 1)
+            table = np.empty(needed)
+            filled = 0
+            bad_number = False
+            number, line = next(lines, (number, None))
+            while line is not None and filled < needed:
+                for word in line.split():
+                    if filled < needed:
+                        try:
+                            table[filled] = float(word)
+                        except ValueError:
+                            bad_number = True
+                    filled += 1
+                number, line = next(lines, (number, None))
+            if filled != needed:
+                raise ScanError(f"{path} holds {filled} numbers where "
+                                f"{points} points of {count} variables need {needed}")
+            if "complex" in header.get("flags", ""):
+                raise ScanError(f"{path} holds a complex plot, not a transient")
+            if bad_number:
+                raise ScanError(f"{path} holds a value that is not a number")
+            table = table.reshape(points, count + 1)
+            if header.get("plotname", "").lower().startswith("transient"):
+                if points < 2 or names[0] != "time":
+                    raise ScanError(f"{path} transient has no time axis")
+                if not np.all(np.isfinite(table)):
+                    raise ScanError(f"{path} holds a value that is not finite")
+                if np.any(np.diff(table[:, 1]) < 0):
+                    raise ScanError(f"{path} time axis runs backwards")
+                return names, table[:, 1:].T
     raise ScanError(f"{path} holds no transient plot")
 
 
