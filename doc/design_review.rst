@@ -435,13 +435,16 @@ calibration logic's own work, and its figures name their runs.
    * - R47
      - CI time will not hold the parts still to come.
      - medium
-     - Partly. After a CI run on the model, flow and faults ran out of its 120 minutes (the function
-       bench took 42 minutes at tt alone on the machine, against at most 31.9 a corner with six jobs in
-       the run of abe2090), the sign-off runs one job per 3.1 GB of memory and leaves one core to the
-       project's tests, which run beside it; cross_read starts first of the project's rows; the slices
-       (sense, cross_read, disturb) wait 15 edges for calibration, not 21, and fail when ready is not
-       high a cycle before their first access. The function bench already saves only what its figures
-       read; cross_read does not yet share its calibration with sense.
+     - Partly. The CI run of the model, flow and faults ran out of its 120 minutes: the function bench
+       took 42 minutes at tt alone on the machine and about 60 a corner beside six other runs (at most
+       31.9 a corner in the run of abe2090). Since then the project's tests run beside the sign-off on
+       a core left free; the jobs follow measured memory (7 here); cross_read starts first of the
+       project's rows; the function bench and the slices wait 15 edges for calibration, not 21, and
+       fail when ready is not high a cycle before their first access; ngspice's heap gets huge pages;
+       the delay-line bench runs one line through its codes (250 MB and 92 s a corner, from 3.6 GB and
+       about 10 minutes); the stress scan reads its raw file in 264 MB, not 4.7 GB. The in-session CI
+       run of a6b8cbd, before the last four, took 128 minutes and 838 core-minutes. cross_read does not
+       yet share its calibration with sense.
      - CI's printed bench times and core-minute sum, open (pending row ci_budget)
 
 Changes to the plan since the review

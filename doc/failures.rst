@@ -375,16 +375,17 @@ Calibration logic on VPB (fourth attempt at ss_cold)
    cal_transistor_settle stay open at ss_cold. A logic rail near 1.2 to 1.3 V, inside the kit's
    ss_n40C_1v28 file and with its stack overshoot below 1.8 V, is the route left.
 
-CI over its 120 minutes, and a stress scan killed for memory
+CI over its 120 minutes, and runs killed for memory
    The CI run of b9a1d75, the first with the model, the flow and the faults, was stopped at 120
-   minutes. On the machine of that run the function bench took 42 minutes at tt alone and about
+   minutes. On this machine the function bench took 42 minutes at tt alone and about
    60 minutes a corner with six or seven runs beside it (against at most 31.9 minutes a corner in
    the run of abe2090), and sign-off gave the whole-macro runs of the first hour five of its slots.
-   The slices now wait 15 edges for calibration rather than 21, and so does the function bench,
-   each failing when ready is not high a cycle before its first access; the project's tests run
-   beside the sign-off; its jobs follow measured memory; ngspice's heap gets huge pages; and
-   cross_read starts first of the project's rows. In the in-session CI run that tried these, the
-   stress scan's post script was killed for memory at ss_cold: it read the 615 MB raw file into a
-   list of strings, 4.7 GB a scan, and several scans ran at once beside the whole-macro runs (two
-   of them verification runs started beside the CI run in the session). It now
-   reads one line at a time into one array, 264 MB, with the same figures.
+   The in-session CI run of a6b8cbd (slices waiting 15 edges, tests beside the sign-off, seven jobs)
+   still took 128 minutes, with two verification runs of the session beside it, and the kernel
+   killed runs for memory: the stress scan's post script at ss_cold, which read the 615 MB raw file
+   into a list of strings (4.7 GB a scan, several at once), and the delay-line bench at three
+   corners, whose sixteen copies of the line held 3.6 GB a run. The scan now reads one line at a time
+   into one array (264 MB, same figures) and the delay-line bench steps one line through its codes
+   (250 MB and 92 s a corner). The jobs assume 3.1 GB each, a whole-macro run's 3.0 GB; the
+   stress, control and cal_cells decks were not measured. The function bench now waits 15 edges too,
+   and ngspice's heap gets huge pages in CI.

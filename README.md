@@ -43,6 +43,15 @@ cut (commit abe2090) on 8 cores, in which the periphery is simulated from its sc
 row from the extraction of the drawn row core, unless the row says otherwise. A row marked open is
 on signoff/pending with its reason.
 
+The in-session CI run of a6b8cbd (the slices then waiting 15 edges for calibration, periphery
+schematic, row extracted) gave every row the same state, and these figures where they moved:
+sense_mismatch 5, 0, 0 and 0 at ss_cold; cross_read 0, 0, 16 and 16 at ff_hot (-0.3 to 115.6 mV at
+sae) and 5, 0, 0 and 0 at ss_cold; split_to_sae 2.469 ns at ss_cold; read_energy 5.69 pJ; stress
+1.743 V at ss_cold (the stress scan rerun on that run's raw file after its post script was killed
+for memory); model_access 0.56% (6.189 against 6.224 ns). Its delay-line rows gave no value at three
+corners (killed for memory), and the rewritten delay-line bench alone at sf_hot gave steps of 0.967 to
+1.009 of the mean.
+
 | row | limit | figures by corner | state |
 |---|---|---|---|
 | function_typical (bit errors at 20 MHz) | 0 | 0 at tt, 32 words read | met |
@@ -168,6 +177,17 @@ scripts/bench_times.py:
 | energy | 1 | 6.4 | 6.4 |
 | snm | 150 | 4.5 | 0.0 |
 | cal_cells, control, leakage, array_leakage, bitline | 17 | 8.7 | 1.3 |
+
+The in-session CI run of commit a6b8cbd on a clean clone took 128 minutes, 838 core-minutes with
+7 jobs (function 298 with up to 62.8 a corner, sense 144, cross_read 138, disturb 76, stress 46,
+model 29, access 25), over CI's 120 minutes. Two verification runs of the session ran beside it, and
+memory kills voided the stress figure at ss_cold and the delay line at three corners. The function
+bench alone at tt took 42 minutes on the same machine. Since that run the function bench waits 15
+edges for calibration like the slices, ngspice's heap gets transparent huge pages
+(GLIBC_TUNABLES=glibc.malloc.hugetlb=1, 8% off a slice with the same figures), the delay-line bench
+runs one line through its codes (92 s and 250 MB a corner, against about 10 minutes and 3.6 GB)
+and the stress scan reads its raw file in 264 MB instead of 4.7 GB. No complete run has timed
+these together.
 
 CI prints every bench's time and their sum at its end. Sign-off starts benches in the order of
 their rows, so the long cross_read runs come first of the project's rows, and the project's tests
