@@ -96,14 +96,10 @@ let half = v(vdd)[length(v(vdd)) - 1]/2
 * dout 20 ns after each read edge; a failed measure counts as an error
 let disturb_errors = 0
 
-* the slice waits a fixed number of edges for calibration, so a ready that is not high a cycle
-* before the first access means that it wrote and read an uncalibrated slice: every bit counts wrong
+* an uncalibrated slice has read nothing that counts: every bit counts wrong
 let ready_at = -1
 meas tran ready_at when v(ready)=$&half rise=1
-let ready_by = clock_start + (first_access_edge - 1)*period
-if (ready_at lt clock_start) or (ready_at gt ready_by)
-  echo "disturb: ready rose at $&ready_at s, not before $&ready_by s, a cycle before the first access"
-end
+.include $ROOT/benches/lamwell_ready_guard.inc
 let check = 0
 while check lt 2
   let edge = read_row0_edge
@@ -125,7 +121,7 @@ while check lt 2
   end
   let check = check + 1
 end
-if (ready_at lt clock_start) or (ready_at gt ready_by)
+if ready_late
   let disturb_errors = 32
 end
 echo "disturb_errors = $&disturb_errors"

@@ -41,10 +41,7 @@ if ready_at gt clock_start
   let ready_edge = floor((ready_at - clock_start)/period)
   let cal_cycles = ready_edge - start_edge
 end
-* the bench waits a fixed number of edges for calibration, so a ready that is not high a cycle
-* before the first access means that the macro was written and read uncalibrated
-let ready_by = clock_start + (first_access_edge - 1)*period
-let ready_late = (ready_at lt clock_start) or (ready_at gt ready_by)
+.include $ROOT/benches/lamwell_ready_guard.inc
 let late = tend - 2n
 let fail_level = -99
 meas tran fail_level find v(cal_fail) at=$&late
@@ -243,7 +240,6 @@ while bit lt 16
 end
 
 if ready_late
-  echo "function: ready rose at $&ready_at s, not before $&ready_by s, a cycle before the first access"
   let bit_errors = 512
   let reads_checked = 0
 end

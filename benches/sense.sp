@@ -146,11 +146,8 @@ let ready_edge = -1
 if ready_at gt clock_start
   let ready_edge = floor((ready_at - clock_start)/period)
 end
-* the slice waits a fixed number of edges for calibration, so a ready that is not high a cycle
-* before the first access means that the reads took an uncalibrated slice
-let ready_by = clock_start + (first_access_edge - 1)*period
-if (ready_at lt clock_start) or (ready_at gt ready_by)
-  echo "sense: ready rose at $&ready_at s, not before $&ready_by s, a cycle before the first access"
+.include $ROOT/benches/lamwell_ready_guard.inc
+if ready_late
   let calibrated = 0
   let bit_errors = 32
 end

@@ -23,7 +23,7 @@ def run_bench(tmp_path, bench, patch=None, **scenario):
     deck = deck.replace(MACRO, str(tmp_path / "standin.inc"))
     deck = deck.replace("$ROOT/benches/", str(tmp_path / "benches") + "/").replace("$ROOT", str(ROOT))
     (tmp_path / "benches" / f"{bench}.sp").write_text(deck)
-    for include in ("lamwell_inputs.inc", "lamwell_solver.inc", "lamwell_replica_held.inc"):
+    for include in ("lamwell_inputs.inc", "lamwell_solver.inc", "lamwell_replica_held.inc", "lamwell_ready_guard.inc"):
         shutil.copy(ROOT / "benches" / include, tmp_path / "benches")
     if patch:
         applied = subprocess.run(["patch", "-p1", "-i", str(PATCHES / patch)], cwd=tmp_path,
