@@ -1,4 +1,4 @@
-stress: supply ramp in datasheet order, then writes and reads on rows 0 and 1, all 16 row drivers
+stress: supply ramp in datasheet order, writes and reads on rows 0 and 1, all 16 row drivers, then vdd down
 * Gear, because with the trapezoidal rule the floating nodes between off devices reached 12 V.
 .options method=gear
 .include $ROOT/build/cal/lamwell_cal_cells.sp
@@ -7,9 +7,12 @@ stress: supply ramp in datasheet order, then writes and reads on rows 0 and 1, a
 .include $ROOT/spice/lamwell_well_hold.sp
 
 * supplies in the datasheet's order: vnb, then vpb at its largest slew of 0.1 V/us, then vdd
+* After the accesses, with the clock stopped low and every input low, vdd goes down first, as the
+* datasheet orders, while vpb and vnb stay up: in 1 us in the first transient and 1 ms in the second.
+.param tdown=18.4u tfall=1u
 vnb vnb 0 pwl(0 0 0.5u {vnb})
 vpb vpb 0 pwl(0 0 1u 0 17u {vpb})
-vdd vdd 0 pwl(0 0 18.03u 0 18.05u {vdd})
+vdd vdd 0 pwl(0 0 18.03u 0 18.05u {vdd} {tdown} {vdd} {tdown+tfall} 0)
 
 * clock, first rising edge 50 ns after vdd, six edges, then stopped low
 vclk clk_src 0 pulse(0 {vdd} 18.1u 100p 100p 24.9n 50n 6)
@@ -234,8 +237,16 @@ cfail cal_fail 0 20f
 * Start from every node at 0 V, as at a real power-up. With all supplies at 0 V the wells float, and an
 * operating point leaves them at a few hundred mV with currents flowing, which the transient then
 * relaxes in femtosecond steps.
-tran 1n 18.36u 0 10n uic
+* Each transient ends 2 us after vdd has reached 0, where nodes left floating by the fall have settled.
 set filetype=ascii
+tran 1n 21.4u 0 10n uic
 write stress.raw
+destroy all
+* The slow fall repeats the ramp and the accesses with the step capped at 1 us, since at 10 ns its
+* millisecond would hold 100,000 points.
+alterparam tfall=1m
+reset
+tran 1n 1.0204m 0 1u uic
+write stress_slow.raw
 .endc
 .end

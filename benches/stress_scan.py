@@ -16,19 +16,22 @@ The deck runs in the run folder and leaves there:
   RAW (stress.raw)     one transient plot in ngspice's ascii raw format
                        (set filetype=ascii, then write stress.raw ...) holding
                        the voltage of every node that a MOS terminal touches,
-                       of the --vdd, --vpb and --vnb nodes and of every well.
+                       of the --vdd, --vpb and --vnb nodes and of every well;
+                       --raw may be given again for each further transient
+                       of the deck, and every file is scanned.
 A MOS is any instance of a kit subcircuit named sky130_fd_pr__nfet_*,
 sky130_fd_pr__pfet_* or sky130_fd_pr__special_[np]fet_* (terminals d g s b),
 or an m card. Node names follow ngspice's flattening (xrow1.xc3.q), ground is 0.
 
 Figures printed:
   max_stress_v       largest voltage between any two terminals of any MOS
-                     over the whole transient, then the device, pair and time
+                     over every transient, then the raw file, device, pair
+                     and time
   powerup_bad_wells  row wells that, up to --ramp-end, go below vdd - 0.3 V
                      (n-wells) or above 0.3 V (p-wells), judged against the
                      vdd node at each time point, or that at --ramp-end are
                      not within 50 mV of the vpb (n-wells) or vnb (p-wells)
-                     node
+                     node, counted over every transient
 
 The scan exits non-zero, saying why, on a missing or garbled raw file or
 netlist, a node that the raw file lacks, a netlist with no MOS, or a well
@@ -318,7 +321,8 @@ def main(argv=None):
         description=__doc__, epilog=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--raw", default="stress.raw", help="raw file in the run folder")
+    parser.add_argument("--raw", action="append",
+                        help="raw file in the run folder, once for each transient (stress.raw)")
     parser.add_argument("--netlist", nargs="+", default=["run.sp", "cells.spice"],
                         help="netlist files in the run folder")
     parser.add_argument("--nwell", action="append", required=True, help="n-well node glob")
@@ -338,25 +342,34 @@ def main(argv=None):
         devices = flatten(top, subcircuits, globals_)
         if not devices:
             raise ScanError("the netlist holds no MOS")
-        waves = Waves(*read_raw(os.path.join(arguments.dir, arguments.raw)))
-
-        stress, device, pair, point = worst_stress(devices, waves)
-        nwells = [node for pattern in arguments.nwell for node in waves.matching(pattern)]
-        pwells = [node for pattern in arguments.pwell for node in waves.matching(pattern)]
-        bad = bad_wells(waves, sorted(set(nwells)), sorted(set(pwells)),
-                        arguments.vdd.lower(), arguments.vpb.lower(), arguments.vnb.lower(),
-                        ramp_end)
+        worst = None
+        bad = []
+        for raw in arguments.raw or ["stress.raw"]:
+            waves = Waves(*read_raw(os.path.join(arguments.dir, raw)))
+            stress, device, pair, point = worst_stress(devices, waves)
+            print(f"{raw}: {stress:.4f} V on {device}, {TERMINALS[pair[0]]} to "
+                  f"{TERMINALS[pair[1]]}, at {waves.time[point] * 1e9:.3f} ns")
+            if worst is None or stress > worst[0]:
+                worst = (stress, raw, device, pair, float(waves.time[point]))
+            nwells = sorted({node for pattern in arguments.nwell for node in waves.matching(pattern)})
+            pwells = sorted({node for pattern in arguments.pwell for node in waves.matching(pattern)})
+            bad += [f"{raw}: {line}" for line in bad_wells(
+                waves, nwells, pwells, arguments.vdd.lower(), arguments.vpb.lower(),
+                arguments.vnb.lower(), ramp_end)]
+            del waves
     except ScanError as error:
         print(f"stress_scan: {error}", file=sys.stderr)
         return 1
 
+    stress, raw, device, pair, time = worst
     print(f"max_stress_v = {stress:.4f}")
     print(f"worst stress on {device}, {TERMINALS[pair[0]]} to {TERMINALS[pair[1]]}, "
-          f"at {waves.time[point] * 1e9:.3f} ns, over {len(devices)} MOS")
+          f"at {time * 1e9:.3f} ns of {raw}, over {len(devices)} MOS")
     print(f"powerup_bad_wells = {len(bad)}")
     for line in bad:
         print(f"bad well: {line}")
-    print(f"wells checked: {len(set(nwells))} n-wells, {len(set(pwells))} p-wells")
+    print(f"wells checked: {len(nwells)} n-wells, {len(pwells)} p-wells, "
+          f"in {len(arguments.raw or ['stress.raw'])} raw files")
     return 0
 
 
