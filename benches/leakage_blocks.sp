@@ -17,7 +17,7 @@ xctl clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ca
 + al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 act wlen wen pre_n
 + rd_start vdd_control vss vpb vnb lamwell_control
 xdec al0 al1 al2 al3 act sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13
-+ sel14 sel15 vdd_decoder vss lamwell_decoder
++ sel14 sel15 vdd_decoder vss vpb lamwell_decoder
 xdly rd_start code0 code1 code2 code3 sae vdd_delay vss lamwell_delay_line
 xcol0 bl0 blb0 pre_n wen dl0 sae dout0 vdd_column0 vss lamwell_column
 xcol1 bl1 blb1 pre_n wen dl1 sae dout1 vdd_column1 vss lamwell_column

@@ -21,17 +21,24 @@ xck0 clk clkb vdd vss lamwell_inv wn=3.0 wp=6.0
 xhn0 hg clk vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xhn1 hgb clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * weak, so clk pulls hg down without a fight, and hg has the whole low phase to return
-xhp0 hg hgb vpb vpb sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhp1 hgb hg vpb vpb sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each leg's series pfet shares its gate with the leg's nfet, so the nfet being pulled down fights
+* a pfet with only vpb - vdd of gate drive. Without them xhn1 at 0.95 V of gate lost to xhp1 at
+* fs_cold, hg stayed low through the low phase, and the header never cut the rail there.
+xhp0 hgm0 hgb vpb vpb sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=0.72
+xhs0 hg clk hgm0 vpb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.14
+xhp1 hgm1 hg vpb vpb sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=0.72
+xhs1 hgb clkb hgm1 vpb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.14
 * hgb floats low for a moment when clkb falls, and the overlap of xhn1 kicked it about 0.2 V below vss,
 * which put 1.816 V from gate to source on xhp0 at ff_hot. An nfet as a capacitor holds the kick down.
 xhcap vss hgb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhdr vlate hg vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* Cut off at 0 C, the rail was charged about 0.12 V above vdd by the header's gate-drain leakage and
-* forward-biased its pull-ups' sources, so a diode and a switch hold it near one threshold while clk
-* is low. Held at vss instead, it was kicked 0.1 V below vss by the falling header gate.
-xhcd vlate vlate hcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=0.72
-xhcs hcm clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.063 as=0.1218 pd=0.72 ps=1.42
+* While clk is low the rail is held at vss by a switch whose gate is the header's own gate on vpb.
+* Cut off and floating, it was charged above vdd by the header's gate-drain leakage at 0 C, and
+* when vdd fell first at power-down, its p+ junctions in the vdd n-well dragged it to -0.5 V under
+* the header's gate at vpb. A switch on vpb still holds it when vdd is gone. Long, because it only
+* carries leakage and the junction current of the fall (about 0.1 uA at 1 V/us), and it is still
+* on for a moment while the falling hg opens the header.
+xhcl vlate hg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input latches, open while clk is low
 xlwe we clk clkb wel_raw vdd vss lamwell_latch

@@ -47,6 +47,30 @@ def test_worst_device_in_both_orders(raw, device, pair):
     assert f"{device}, {pair}, at 1.000 ns" in result.stdout
 
 
+@pytest.mark.parametrize("first, second", [
+    ("worst_first.raw.txt", "power_down.raw.txt"),
+    ("power_down.raw.txt", "worst_first.raw.txt"),
+])
+def test_worst_over_two_transients_in_both_orders(first, second):
+    # power_down.raw.txt puts 1.9 V from gate to source on x2 at 3 ns, over the 1.7 V of worst_first
+    result = scan("stress_order", raw=first, wells=["--nwell", "b1", "--pwell", "b2"],
+                  extra=["--raw", second, "--vdd", "b1", "--vpb", "b1", "--vnb", "b2"], ramp_end="1n")
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "max_stress_v") == pytest.approx(1.9, abs=1e-4)
+    assert "x2.xm, g to s, at 3.000 ns of power_down.raw.txt" in result.stdout
+    assert "worst_first.raw.txt: 1.7000 V on x1.xm" in result.stdout
+    assert "in 2 raw files" in result.stdout
+
+
+def test_missing_second_transient_fails():
+    result = scan("stress_order", raw="worst_first.raw.txt", wells=["--nwell", "b1", "--pwell", "b2"],
+                  extra=["--raw", "absent.raw.txt", "--vdd", "b1", "--vpb", "b1", "--vnb", "b2"],
+                  ramp_end="1n")
+    assert result.returncode != 0
+    assert "missing raw file" in result.stderr
+    assert "max_stress_v" not in result.stdout
+
+
 # wells
 
 @pytest.mark.parametrize("raw, count, culprit", [
