@@ -446,6 +446,11 @@ calibration logic's own work, and its figures name their runs.
        run of a6b8cbd, before the last four, took 128 minutes and 838 core-minutes. cross_read does not
        yet share its calibration with sense.
      - CI's printed bench times and core-minute sum, open (pending row ci_budget)
+   * - PD1
+     - VDD falling first put 2.2 V on the header pfet; its cut rail and the row selects fell below VSS.
+     - high
+     - Both held at VSS from VPB; the header latch has series pfets.
+     - stress, 1 us and 1 ms falls, met
 
 Changes to the plan since the review
 ------------------------------------

@@ -389,3 +389,25 @@ CI over its 120 minutes, and runs killed for memory
    (250 MB and 92 s a corner). The jobs assume 3.1 GB each, a whole-macro run's 3.0 GB; the
    stress, control and cal_cells decks were not measured. The function bench now waits 15 edges too,
    and ngspice's heap gets huge pages in CI.
+
+Overstress at power-down, with VDD falling first
+   No bench took VDD down, so the stress row had never seen the datasheet's power-down, in which VDD
+   falls while VPB and VNB stay up. With the stress bench extended (VDD to 0 in 1 us and in 1 ms,
+   clock stopped low), the landed macro read 1.902 V (1 us) and 2.001 V (1 ms) at tt on the control
+   block's header xhdr, drain to gate. The cut rail vlate was held only by a diode and a switch whose
+   gate clkb falls with VDD, and the p+ junctions on vlate in the falling VDD n-well dragged it toward
+   -0.5 V under the header's gate at VPB. A switch gated by the header's own gate hg now holds vlate at
+   VSS whenever clk is low; it also replaces the diode, which kept the rail from charging above VDD.
+   With the rail fixed, fs_cold read 2.062 V on the header latch's xhp0: there xhn1, at 0.95 V of
+   gate drive, never beat the cross-coupled pfet at 1.6 V, so hg stayed low through every low phase,
+   the header never cut the rail, and at the fall hg was dragged to -0.46 V. Each leg of the latch now
+   has a series pfet on the leg's own input, as in the n-well driver's shifter, and hg returns within
+   the low phase at every corner (control block alone). The dormant row selects were dragged to
+   -0.28 V by the decoder's 28 um pull-up drains, 1.884 V on the n-well drivers' input devices at
+   fs_cold. Each sel now has a hold of two 0.42/7 nfets in series with their gates at VPB. A single
+   0.42/4 nfet drew 9 uA against the pull-up's 52 uA at ss_cold; a single 0.42/20 nfet stopped ngspice
+   at ss, whose bin for 8 to 20 um has a pclm that turns negative there. The same hold on the replica
+   select in the control block, whose pull-up is 8 um, moved act_to_wlen at ss_cold from 6.78 to
+   7.49 ns, so the replica select has none and reaches -0.13 V at power-down (1.733 V at fs_cold,
+   control block alone). The word lines and the cells' low nodes are still coupled to about -0.19 V
+   by the fall (1.787 V at fs_cold); holding them would change the drawn row.

@@ -75,7 +75,7 @@ corners (killed for memory), and the rewritten delay-line bench alone at sf_hot 
 | read_snm, 30 samples | at least 60 mV | worst 132.5 at tt, 138.1 at ss_cold, 133.8 at ff_hot, 166.5 at fs_cold, 62.9 at sf_hot | met |
 | read_energy | at most 6 pJ | 5.62 at tt | met |
 | bitline_speedup (stretch) | at least 1.5 | 1.16 at tt, 1.19 at ss_cold, 1.11 at ff_hot, 1.37 at fs_cold, 1.15 at sf_hot | unmet, stretch |
-| stress | at most 1.8 V | 1.755 at tt, 1.743 at ss_cold, 1.799 at ff_hot, 1.723 at fs_cold, 1.730 at sf_hot (stress bench alone on the next commit, see below) | met |
+| stress | at most 1.8 V | 1.743 at tt, 1.773 at ss_cold, 1.799 at ff_hot, 1.787 at fs_cold, 1.725 at sf_hot, over power-up, accesses and power-down (stress bench alone on commit 54ee3d5, see below) | met |
 | startup | 0 | 0 at every corner | met |
 | delay_step_min, delay_step_max (project) | 0.5 to 1.5 | 0.95 to 1.03 over every corner | met |
 | latch_hold (project) | at most 0.6 ns | -0.2 at tt, -0.5 at ss_cold, 0.0 at ff_hot, -0.6 at fs_cold, -0.1 at sf_hot | met |
@@ -90,13 +90,15 @@ corners (killed for memory), and the rewritten delay-line bench alone at sf_hot 
 | flow_violations | 0 | 0 (flow bench alone) | met |
 | flow_setup, flow_hold | at least 0 ns | setup 9.575 ns (slow), hold 0.296 ns (fast), with the 1.6 V files (flow bench alone) | met, at a supply the logic does not see yet |
 
-The complete run read 1.800 to 1.816 V of stress, the worst on the header latch's xhp0 from gate to
-source at the start of the first access, because hgb was kicked about 0.2 V below VSS when clkb
-fell. A MOS capacitor on hgb was then added (commit fb3ef91), and `signoff sim -j 5
-signoff/lamwell.toml stress` on that commit gives the stress figures above and 0 bad wells at every
-corner. Its scans of ss_cold and sf_hot ran out of memory beside the sign-off run and were run again
-with the same command line on the same raw files. The worst is now the n-well detector's follower at
-ff_hot, source to body, as VDD ramps.
+The stress figures come from `signoff sim -j 5 signoff/lamwell.toml stress` on commit 54ee3d5
+(periphery schematic, rows 0 to 2 extracted, the calibration logic as kit-cell transistors), with
+0 bad wells at every corner. The bench ramps the supplies up, writes and reads, then takes VDD to 0
+with VPB and VNB held and the clock stopped low: in 1 us in one transient, which ends 2 us after
+VDD has reached 0, and in 1 ms in a second. The worst of the power-up is the n-well detector's
+follower at ff_hot, source to body, as VDD ramps (1.799 V). The worst of the power-down is a dormant
+row's word line, which the fall couples to -0.187 V under the word-line driver's pull-up in the
+n-well at VPB (1.787 V at fs_cold, at the end of the 1 us transient); the 1 ms fall reaches at most
+1.633 V.
 
 In the complete run the leakage bench gave no figure, because it still started the column output
 latches that this cut removed, and ngspice warned of initial conditions on missing nodes. With the
@@ -249,7 +251,10 @@ VPB has settled. While VDD is still low the p-well drivers have no gate drive, s
 p-well at VNB through an lvt nfet whose gate (hold) sits at VSS. A small latch between VSS and VNB
 (lamwell_well_hold) keeps hold there until VDD arrives and then takes it to VNB, so the device never
 loads a selected p-well. That device carries the tub junction's charge only up to the stated VPB slew.
-The stress bench ramps the supplies in this order at that slew.
+When VDD goes down first, the control block's cut rail and every row select are held at VSS by
+nfets whose gates sit at VPB, so they stay at VSS under the devices held at VPB. The word lines and
+the cells' low nodes are not held, and the fall couples them to about -0.19 V (fs_cold). The stress
+bench ramps the supplies in this order at that slew, and takes VDD down in 1 us and in 1 ms.
 
 addr, din and we are latched by latches that close on the rising edge of clk. Against the 50% point
 of the clk pin, they need a setup time of 2.6 ns and a hold time of 0.0 ns over the five corners
