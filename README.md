@@ -43,6 +43,10 @@ cut (commit abe2090) on 8 cores, in which the periphery is simulated from its sc
 row from the extraction of the drawn row core, unless the row says otherwise. A row marked open is
 on signoff/pending with its reason.
 
+The in-session CI run of ec3b2bf, with the power-down fix (periphery schematic, row extracted),
+took 109 minutes and ended SIGNOFF FAIL on one row not yet listed, sae_width_macro at ff_hot
+(3.616 ns, now on signoff/pending); its figures are named in the rows below where they moved.
+
 The in-session CI run of a6b8cbd (the slices then waiting 15 edges for calibration, periphery
 schematic, row extracted) gave every row the same state, and these figures where they moved:
 sense_mismatch 5, 0, 0 and 0 at ss_cold; cross_read 0, 0, 16 and 16 at ff_hot (-0.3 to 115.6 mV at
@@ -63,19 +67,19 @@ corners (killed for memory), and the rewritten delay-line bench alone at sf_hot 
 | replica_held (project) | 0 | 0 at every corner but ss_cold (6) | open |
 | wells_at_wlen (project) | at most 50 mV | 5.5 at tt, 11.5 at ss_cold, 1.1 at ff_hot, 20.2 at fs_cold, 5.6 at sf_hot | met |
 | sae_split (project) | at least 50 mV | 380 at tt, 471 at ss_cold, 353 at ff_hot, 247 at fs_cold, 356 at sf_hot | met |
-| split_to_sae (project) | at most 2.4 ns at ss_cold | 2.48 at ss_cold (0.76 at tt, 0.35 at ff_hot, 1.12 at fs_cold, 0.62 at sf_hot) | open |
+| split_to_sae (project) | at most 2.4 ns at ss_cold | 2.464 at ss_cold (CI run of ec3b2bf; 0.76 at tt, 0.35 at ff_hot, 1.12 at fs_cold, 0.62 at sf_hot in the run of abe2090) | open |
 | access_end (project) | at least 0.5 ns | 12.2 at tt, 5.1 at ss_cold, 18.5 at ff_hot, 4.0 at fs_cold, 11.3 at sf_hot | met |
-| sae_width_macro (project) | at least 3.63 ns | 7.62 at tt, 16.55 at ss_cold, 3.64 at ff_hot, 13.44 at fs_cold, 8.14 at sf_hot | met |
+| sae_width_macro (project) | at least 3.63 ns | 3.616 at ff_hot (CI run of ec3b2bf; 3.64 before the power-down fix); 7.62 at tt, 16.53 at ss_cold, 13.44 at fs_cold, 8.14 at sf_hot | open |
 | disturb | 0 | 0 at every corner | met |
-| sense_mismatch, 4 samples | 0 | 0 at every sample of tt, ff_hot, fs_cold and sf_hot; 5, 0, 4 and 1 at ss_cold | open |
-| cross_read (project), 4 samples | 0 | calibrated at 0.95 V, 0 C and read at 1.1 V, 70 C: 0, 3, 11 and 1 at ff_hot (46 to 174 mV at sae); the reverse: 5, 4, 4 and 1 at ss_cold | open |
+| sense_mismatch, 4 samples | 0 | 0 at every sample of tt, ff_hot, fs_cold and sf_hot; 9, 0, 0 and 0 at ss_cold (CI run of ec3b2bf) | open |
+| cross_read (project), 4 samples | 0 | calibrated at 0.95 V, 0 C and read at 1.1 V, 70 C: 16, 16, 9 and 9 at ff_hot (-0.5 to 54.8 mV at sae); the reverse: 9, 11, 0 and 0 at ss_cold (CI run of ec3b2bf) | open |
 | access | at most 20 ns (stretch 10) | 19.4 at ss_cold | met, stretch unmet |
 | leakage | at most 0.5 uA | 0.432 at ff_hot: VDD 0.398, VPB 0.007, VNB 0.026, logic 0.001 (leakage bench alone on the next commits, see below) | met |
 | leakage_ratio | at least 3 | 4.57 at ff_hot | met |
 | read_snm, 30 samples | at least 60 mV | worst 132.5 at tt, 138.1 at ss_cold, 133.8 at ff_hot, 166.5 at fs_cold, 62.9 at sf_hot | met |
-| read_energy | at most 6 pJ | 5.62 at tt | met |
+| read_energy | at most 6 pJ | 5.68 at tt (CI run of ec3b2bf) | met |
 | bitline_speedup (stretch) | at least 1.5 | 1.16 at tt, 1.19 at ss_cold, 1.11 at ff_hot, 1.37 at fs_cold, 1.15 at sf_hot | unmet, stretch |
-| stress | at most 1.8 V | 1.743 at tt, 1.773 at ss_cold, 1.799 at ff_hot, 1.787 at fs_cold, 1.725 at sf_hot, over power-up, accesses and power-down (stress bench alone on commit 54ee3d5, see below) | met |
+| stress | at most 1.8 V | 1.748 at tt, 1.773 at ss_cold, 1.799 at ff_hot, 1.787 at fs_cold, 1.761 at sf_hot, over power-up, accesses and power-down (CI run of ec3b2bf, see below) | met |
 | startup | 0 | 0 at every corner | met |
 | delay_step_min, delay_step_max (project) | 0.5 to 1.5 | 0.95 to 1.03 over every corner | met |
 | latch_hold (project) | at most 0.6 ns | -0.2 at tt, -0.5 at ss_cold, 0.0 at ff_hot, -0.6 at fs_cold, -0.1 at sf_hot | met |
@@ -90,15 +94,16 @@ corners (killed for memory), and the rewritten delay-line bench alone at sf_hot 
 | flow_violations | 0 | 0 (flow bench alone) | met |
 | flow_setup, flow_hold | at least 0 ns | setup 9.575 ns (slow), hold 0.296 ns (fast), with the 1.6 V files (flow bench alone) | met, at a supply the logic does not see yet |
 
-The stress figures come from `signoff sim -j 5 signoff/lamwell.toml stress` on commit 54ee3d5
-(periphery schematic, rows 0 to 2 extracted, the calibration logic as kit-cell transistors), with
-0 bad wells at every corner. The bench ramps the supplies up, writes and reads, then takes VDD to 0
-with VPB and VNB held and the clock stopped low: in 1 us in one transient, which ends 2 us after
-VDD has reached 0, and in 1 ms in a second. The worst of the power-up is the n-well detector's
-follower at ff_hot, source to body, as VDD ramps (1.799 V). The worst of the power-down is a dormant
-row's word line, which the fall couples to -0.187 V under the word-line driver's pull-up in the
-n-well at VPB (1.787 V at fs_cold, at the end of the 1 us transient); the 1 ms fall reaches at most
-1.633 V.
+The stress figures come from the in-session CI run of commit ec3b2bf (periphery schematic, rows 0
+to 2 extracted, the calibration logic as kit-cell transistors), with 0 bad wells at every corner.
+The bench ramps the supplies up, writes and reads, then takes VDD to 0 with VPB and VNB held and the
+clock stopped low: in 1 us in one transient, which ends 2 us after VDD has reached 0, and in 1 ms in
+a second. The worst of the power-up is the n-well detector's follower at ff_hot, source to body, as
+VDD ramps (1.799 V). The worst of the power-down is a dormant row's word line, which the fall
+couples to -0.187 V under the word-line driver's pull-up in the n-well at VPB (1.787 V at fs_cold,
+at the end of the 1 us transient). A copy of the bench held 11 us after the fall read 1.787 V at
+fs_cold and 1.773 V at ss_cold, as at 2 us (stress bench alone on commit 54ee3d5). After the 1 ms
+fall the worst is 1.671 V at ss_cold, on the replica n-well driver's input pfet (CI run of ec3b2bf).
 
 In the complete run the leakage bench gave no figure, because it still started the column output
 latches that this cut removed, and ngspice warned of initial conditions on missing nodes. With the
