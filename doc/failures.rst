@@ -411,3 +411,7 @@ Overstress at power-down, with VDD falling first
    7.49 ns, so the replica select has none and reaches -0.13 V at power-down (1.733 V at fs_cold,
    control block alone). The word lines and the cells' low nodes are still coupled to about -0.19 V
    by the fall (1.787 V at fs_cold); holding them would change the drawn row.
+   The fix also moved listed and unlisted read figures (in-session CI run of ec3b2bf): sae_width_macro
+   at ff_hot fell from 3.635 to 3.616 ns, under its 3.63 ns, and the codes kept in the ss_cold
+   mismatch samples went from 6, 6, 6, 6 to 7, 5, 5, 6, with 9 bit errors in sample 1 where there
+   were 5. These stay open on the pending list; the fix's parts were not run apart to trace them.
