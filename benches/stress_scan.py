@@ -342,9 +342,10 @@ def main(argv=None):
         devices = flatten(top, subcircuits, globals_)
         if not devices:
             raise ScanError("the netlist holds no MOS")
+        raws = arguments.raw or ["stress.raw"]
         worst = None
         bad = []
-        for raw in arguments.raw or ["stress.raw"]:
+        for raw in raws:
             waves = Waves(*read_raw(os.path.join(arguments.dir, raw)))
             stress, device, pair, point = worst_stress(devices, waves)
             print(f"{raw}: {stress:.4f} V on {device}, {TERMINALS[pair[0]]} to "
@@ -369,7 +370,7 @@ def main(argv=None):
     for line in bad:
         print(f"bad well: {line}")
     print(f"wells checked: {len(nwells)} n-wells, {len(pwells)} p-wells, "
-          f"in {len(arguments.raw or ['stress.raw'])} raw files")
+          f"in {len(raws)} raw files")
     return 0
 
 

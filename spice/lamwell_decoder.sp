@@ -71,6 +71,25 @@ xrs13 rown13 sel13 vdd vss lamwell_inv wn=3.0 wp=28 pl=0.17
 xrs14 rown14 sel14 vdd vss lamwell_inv wn=3.0 wp=28 pl=0.17
 xrs15 rown15 sel15 vdd vss lamwell_inv wn=3.0 wp=28 pl=0.17
 
+* sel hold for power-down, lamwell_sel_hold below
+xsk0 sel0 vss vpb lamwell_sel_hold
+xsk1 sel1 vss vpb lamwell_sel_hold
+xsk2 sel2 vss vpb lamwell_sel_hold
+xsk3 sel3 vss vpb lamwell_sel_hold
+xsk4 sel4 vss vpb lamwell_sel_hold
+xsk5 sel5 vss vpb lamwell_sel_hold
+xsk6 sel6 vss vpb lamwell_sel_hold
+xsk7 sel7 vss vpb lamwell_sel_hold
+xsk8 sel8 vss vpb lamwell_sel_hold
+xsk9 sel9 vss vpb lamwell_sel_hold
+xsk10 sel10 vss vpb lamwell_sel_hold
+xsk11 sel11 vss vpb lamwell_sel_hold
+xsk12 sel12 vss vpb lamwell_sel_hold
+xsk13 sel13 vss vpb lamwell_sel_hold
+xsk14 sel14 vss vpb lamwell_sel_hold
+xsk15 sel15 vss vpb lamwell_sel_hold
+.ends lamwell_decoder
+
 * sel hold for power-down
 * vdd goes down first while vpb and vnb stay up. A dormant sel is then held only by an nfet whose
 * gate falls with vdd, and the 28 um pull-up's p+ drain in the falling vdd n-well dragged sel to
@@ -79,36 +98,7 @@ xrs15 rown15 sel15 vdd vss lamwell_inv wn=3.0 wp=28 pl=0.17
 * they draw about 2.7 uA against the pull-up's 52 uA at ss_cold while a row is selected (9 uA at
 * 4 um long), and nothing while sel is low. Two of 7 um, because one longer than 8 um falls in a
 * kit bin whose pclm turns negative at ss (l = 20 stopped ngspice there).
-xsk0a sel0 vpb skm0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk0b skm0 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk1a sel1 vpb skm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk1b skm1 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk2a sel2 vpb skm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk2b skm2 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk3a sel3 vpb skm3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk3b skm3 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk4a sel4 vpb skm4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk4b skm4 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk5a sel5 vpb skm5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk5b skm5 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk6a sel6 vpb skm6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk6b skm6 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk7a sel7 vpb skm7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk7b skm7 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk8a sel8 vpb skm8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk8b skm8 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk9a sel9 vpb skm9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk9b skm9 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk10a sel10 vpb skm10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk10b skm10 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk11a sel11 vpb skm11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk11b skm11 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk12a sel12 vpb skm12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk12b skm12 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk13a sel13 vpb skm13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk13b skm13 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk14a sel14 vpb skm14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk14b skm14 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xsk15a sel15 vpb skm15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xsk15b skm15 vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-.ends lamwell_decoder
+.subckt lamwell_sel_hold sel vss vpb
+xa sel vpb mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+xb mid vpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
+.ends lamwell_sel_hold
