@@ -67,9 +67,9 @@ corners (killed for memory), and the rewritten delay-line bench alone at sf_hot 
 | replica_held (project) | 0 | 0 at every corner but ss_cold (6) | open |
 | wells_at_wlen (project) | at most 50 mV | 5.5 at tt, 11.5 at ss_cold, 1.1 at ff_hot, 20.2 at fs_cold, 5.6 at sf_hot | met |
 | sae_split (project) | at least 50 mV | 380 at tt, 471 at ss_cold, 353 at ff_hot, 247 at fs_cold, 356 at sf_hot | met |
-| split_to_sae (project) | at most 2.4 ns at ss_cold | 2.464 at ss_cold (CI run of ec3b2bf; 0.76 at tt, 0.35 at ff_hot, 1.12 at fs_cold, 0.62 at sf_hot in the run of abe2090) | open |
+| split_to_sae (project) | at most 2.4 ns at ss_cold | 2.464 at ss_cold (0.763 at tt, 0.355 at ff_hot, 1.118 at fs_cold, 0.604 at sf_hot; CI run of ec3b2bf) | open |
 | access_end (project) | at least 0.5 ns | 12.2 at tt, 5.1 at ss_cold, 18.5 at ff_hot, 4.0 at fs_cold, 11.3 at sf_hot | met |
-| sae_width_macro (project) | at least 3.63 ns | 3.616 at ff_hot (CI run of ec3b2bf; 3.64 before the power-down fix); 7.62 at tt, 16.53 at ss_cold, 13.44 at fs_cold, 8.14 at sf_hot | open |
+| sae_width_macro (project) | at least 3.63 ns | 7.624 at tt, 16.526 at ss_cold, 3.616 at ff_hot (3.64 before the power-down fix), 13.457 at fs_cold, 8.118 at sf_hot (CI run of ec3b2bf) | open |
 | disturb | 0 | 0 at every corner | met |
 | sense_mismatch, 4 samples | 0 | 0 at every sample of tt, ff_hot, fs_cold and sf_hot; 9, 0, 0 and 0 at ss_cold (CI run of ec3b2bf) | open |
 | cross_read (project), 4 samples | 0 | calibrated at 0.95 V, 0 C and read at 1.1 V, 70 C: 16, 16, 9 and 9 at ff_hot (-0.5 to 54.8 mV at sae); the reverse: 9, 11, 0 and 0 at ss_cold (CI run of ec3b2bf) | open |
