@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Reset test of the calibration logic in Icarus, on its RTL and on the flow's synthesised netlist.
+"""Reset test of the calibration logic in Icarus, on its RTL, the flow's synthesised netlist and the model.
 
 Every flip-flop starts unknown, as Icarus leaves it, and every output bit that is still x or z at
-the testbench's check counts.
+the testbench's check counts. The high_at_zero case is compiled apart, with start declared high so
+that the logic sees no rising edge of it.
 """
 import argparse
 import os
@@ -13,9 +14,12 @@ import sys
 from pathlib import Path
 
 SCENARIOS = ("first_rise", "first_fall", "stopped_low", "stopped_high", "running_pulse")
+# two compiles of the testbench: the plain one, and one that declares start high
+VARIANTS = (("", [], SCENARIOS), ("_zero", ["-DSTART_HIGH_AT_ZERO"], ("high_at_zero",)))
 OUTPUTS = (("code", 4), ("cal_active", 1), ("ready", 1), ("cal_fail", 1))
 TESTBENCH = "benches/reset_tb.sv"
 RTL = "rtl/lamwell_cal.sv"
+MODEL = "model/lamwell_model.sv"
 NETLIST = "results/sky130hd/lamwell_cal/base/1_2_yosys.v"
 
 
@@ -83,7 +87,7 @@ def main(argv=None):
         for tool in ("iverilog", "vvp", "yosys", "openroad"):
             if not shutil.which(tool):
                 raise ResetError(f"{tool} is not on the PATH")
-        for path in (models / "primitives.v", models / "sky130_fd_sc_hd.v", Path(TESTBENCH), Path(RTL)):
+        for path in (models / "primitives.v", models / "sky130_fd_sc_hd.v", Path(TESTBENCH), Path(RTL), Path(MODEL)):
             if not path.is_file():
                 raise ResetError(f"missing {path}")
 
@@ -93,26 +97,33 @@ def main(argv=None):
         netlist = synthesise(work, flow_home, pdk_root)
 
         sources = {
-            "rtl": [RTL],
-            "gate": [str(netlist), str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")],
+            "rtl": ([], [RTL]),
+            "gate": ([], [str(netlist), str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")]),
+            "model": (["-DMODEL"], [RTL, MODEL]),
         }
         total = 0
-        for design, files in sources.items():
-            program = work / f"{design}.vvp"
-            run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program),
-                 TESTBENCH, *files], work / f"{design}_compile.log")
+        at_zero = 0
+        for design, (defines, files) in sources.items():
             count = 0
-            for scenario in SCENARIOS:
-                log = work / f"{design}_{scenario}.log"
-                output = run(["vvp", "-n", str(program), f"+scenario={scenario}"], log)
-                count += unknown_bits(output, scenario)
-                print(f"{design}: " + next(line for line in output.splitlines() if line.startswith("outputs")))
+            for suffix, flags, scenarios in VARIANTS:
+                program = work / f"{design}{suffix}.vvp"
+                run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", *defines, *flags,
+                     "-o", str(program), TESTBENCH, *files], work / f"{design}{suffix}_compile.log")
+                for scenario in scenarios:
+                    log = work / f"{design}_{scenario}.log"
+                    output = run(["vvp", "-n", str(program), f"+scenario={scenario}"], log)
+                    unknown = unknown_bits(output, scenario)
+                    count += unknown
+                    if suffix:
+                        at_zero += unknown
+                    print(f"{design}: " + next(line for line in output.splitlines() if line.startswith("outputs")))
             print(f"unknown_outputs_{design} = {count}")
             total += count
     except ResetError as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1
 
+    print(f"unknown_outputs_start_at_zero = {at_zero}")
     print(f"unknown_outputs = {total}")
     return 0
 

@@ -42,22 +42,37 @@ def test_missing_or_garbled_fails(log):
         reset.unknown_bits(log, "first_rise")
 
 
+def compile_standin(tmp_path, *flags):
+    program = tmp_path / "standin.vvp"
+    subprocess.run(["iverilog", "-g2012", *flags, "-o", str(program), str(ROOT / reset.TESTBENCH),
+                    str(ROOT / "tests" / "cases" / "reset" / "standin_cal.sv")], check=True)
+    return program
+
+
 def test_testbench_counts_a_stand_in(tmp_path):
     """The testbench around a logic whose code is never set and whose cal_active floats."""
-    program = tmp_path / "standin.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / reset.TESTBENCH),
-                    str(ROOT / "tests" / "cases" / "reset" / "standin_cal.sv")], check=True)
-    for scenario in reset.SCENARIOS:
-        result = subprocess.run(["vvp", "-n", str(program), f"+scenario={scenario}"],
-                                capture_output=True, text=True, check=True)
-        assert reset.unknown_bits(result.stdout, scenario) == 5
+    for _suffix, flags, scenarios in reset.VARIANTS:
+        program = compile_standin(tmp_path, *flags)
+        for scenario in scenarios:
+            result = subprocess.run(["vvp", "-n", str(program), f"+scenario={scenario}"],
+                                    capture_output=True, text=True, check=True)
+            assert reset.unknown_bits(result.stdout, scenario) == 5
 
 
-def test_testbench_rejects_an_unknown_scenario(tmp_path):
-    program = tmp_path / "standin.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / reset.TESTBENCH),
-                    str(ROOT / "tests" / "cases" / "reset" / "standin_cal.sv")], check=True)
-    result = subprocess.run(["vvp", "-n", str(program), "+scenario=no_such_scenario"], capture_output=True, text=True)
+def test_every_case_runs():
+    cases = [scenario for _suffix, _flags, scenarios in reset.VARIANTS for scenario in scenarios]
+    assert sorted(cases) == sorted(reset.SCENARIOS + ("high_at_zero",))
+
+
+@pytest.mark.parametrize("flags,scenario", [
+    ((), "no_such_scenario"),
+    ((), "high_at_zero"),
+    (("-DSTART_HIGH_AT_ZERO",), "first_rise"),
+    (("-DSTART_HIGH_AT_ZERO",), "no_such_scenario"),
+])
+def test_testbench_rejects_a_scenario_it_cannot_run(tmp_path, flags, scenario):
+    program = compile_standin(tmp_path, *flags)
+    result = subprocess.run(["vvp", "-n", str(program), f"+scenario={scenario}"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "outputs" not in result.stdout
 
