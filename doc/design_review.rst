@@ -451,6 +451,11 @@ calibration logic's own work, and its figures name their runs.
      - high
      - Both held at VSS from VPB; the header latch has series pfets.
      - stress, 1 us and 1 ms falls, met
+   * - ST1
+     - start high from time zero, falling before the first falling clock edge, left the RTL and model unknown.
+     - low
+     - The set flip-flops take start through an always_comb, which gives a time-zero edge.
+     - reset bench, met
 
 Changes to the plan since the review
 ------------------------------------

@@ -415,3 +415,16 @@ Overstress at power-down, with VDD falling first
    at ff_hot fell from 3.635 to 3.616 ns, under its 3.63 ns, and the codes kept in the ss_cold
    mismatch samples went from 6, 6, 6, 6 to 7, 5, 5, 6, with 9 bit errors in sample 1 where there
    were 5. These stay open on the pending list; the fix's parts were not run apart to trace them.
+
+Calibration RTL unknown when start is high from time zero
+   With clk declared low and start declared high, so that neither has an edge at time zero, and
+   start falling before the first falling clock edge, the RTL and the model kept code, cal_active,
+   ready and cal_fail unknown for good (7 unknown outputs each on the reset bench's new case). The
+   synchroniser and the flags were set on a rising edge of start alone, and the level branch ran
+   only at a falling clock edge, by which time start was low. The flow's netlist calibrated, since
+   its cells' SET_B is a level. The set flip-flops now take start through an always_comb, which the
+   language runs once at time zero after the always_ff blocks have started, so a start that is high
+   from the beginning reaches them as a rising edge. The synthesised cells are the same as before
+   (the transistor netlist of the logic is byte for byte the one built before the change), and the
+   case reads 0 on the RTL, the netlist and the model (reset bench alone). A planted copy of the old
+   RTL, fault cal_start_edge_only, must fail the case's row.

@@ -17,10 +17,17 @@ module lamwell_cal (
     logic       last_trial;
     logic       done;
 
+    // The flip-flops below are set by the level of start, as their cells' SET_B is. start_level
+    // is start itself; an always_comb runs once at time zero after every always_ff has started,
+    // so a start that is high from time zero reaches them as a rising edge and sets them.
+    logic       start_level;
+
+    always_comb start_level = start;
+
     // start synchroniser, set asynchronously so that any pulse is seen
-    always_ff @(negedge clk or posedge start)
-        if (start) hold <= 2'b11;
-        else       hold <= {hold[0], 1'b0};
+    always_ff @(negedge clk or posedge start_level)
+        if (start_level) hold <= 2'b11;
+        else             hold <= {hold[0], 1'b0};
 
     assign release_now = hold[1] & ~hold[0];
 
@@ -52,8 +59,8 @@ module lamwell_cal (
         end
 
     // flags, cleared at once by start
-    always_ff @(negedge clk or posedge start)
-        if (start) begin
+    always_ff @(negedge clk or posedge start_level)
+        if (start_level) begin
             ready    <= 1'b0;
             cal_fail <= 1'b0;
         end else if (done) begin

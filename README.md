@@ -90,7 +90,8 @@ corners (killed for memory), and the rewritten delay-line bench alone at sf_hot 
 | model_access | at most 15% at tt | 0.56% at tt (model 6.189 ns, transistors 6.224 ns, both code 6); 0.42% at ss_cold (model bench alone) | met |
 | replica_held_slice (project) | 0 | 0 at tt (sense bench alone, nominal sample) | met |
 | logic_bench | 0 | 0 failures over 12 cases (logic bench alone) | met |
-| logic_reset | 0 | 0 unknown outputs, RTL and the flow's netlist, 5 start cases (reset bench alone) | met |
+| logic_reset | 0 | 0 unknown outputs, RTL, the flow's netlist and the model, 6 start cases (reset bench alone) | met |
+| reset_start_at_zero (project) | 0 | 0 unknown outputs with start high from time zero and low before the first falling clock edge, RTL, the flow's netlist and the model (reset bench alone) | met |
 | flow_violations | 0 | 0 (flow bench alone) | met |
 | flow_setup, flow_hold | at least 0 ns | setup 9.575 ns (slow), hold 0.296 ns (fast), with the 1.6 V files (flow bench alone) | met, at a supply the logic does not see yet |
 
@@ -286,7 +287,8 @@ The test target installs pytest when it is missing.
 
 The calibration logic is also taken through the stock OpenROAD-flow-scripts flow on sky130hd
 (`make flow`, about 2 minutes on one core) with the ss_n40C_1v60 and ff_100C_1v65 files and a 5%
-derate, and its reset test runs in Icarus on the RTL and on the flow's synthesised netlist
-(`make reset`). The real-number model and its benches are described in doc/model.rst, and
+derate, and its reset test runs in Icarus on the RTL, on the flow's synthesised netlist and on the
+model (`make reset`), one case with start declared high from time zero so that the logic sees no
+edge of it. The real-number model and its benches are described in doc/model.rst, and
 `make model-sweep` (about 25 minutes on one core) records the kept code against supply and
 temperature in doc/model_sweep.txt.
