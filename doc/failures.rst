@@ -426,5 +426,5 @@ Calibration RTL unknown when start is high from time zero
    language runs once at time zero after the always_ff blocks have started, so a start that is high
    from the beginning reaches them as a rising edge. The synthesised cells are the same as before
    (the transistor netlist of the logic is byte for byte the one built before the change), and the
-   case reads 0 on the RTL, the netlist and the model (reset bench alone). A planted copy of the old
-   RTL, fault cal_start_edge_only, must fail the case's row.
+   case reads 0 on the RTL, the netlist and the model (reset bench alone). The planted fault
+   cal_start_edge_only, a patch back to the edge-only set, must fail the case's row.
