@@ -117,7 +117,7 @@ recorded.
      - The latches close on the clk pin itself on their pfet side and on a 3/6 um inverter straight off
        the pin on their nfet side, with no per-latch clock inverter. cal_active has a latch of its own.
        Hold is at most 0.0 ns against the clk pin at every corner (control bench).
-     - project row latch_hold (control bench, every corner); the README gives setup and hold
+     - project row latch_hold (control bench, every corner); the README gives the latches' setup and hold
    * - R13
      - The delay line's strong stage drove only two gates, and sae hung on a 4 um inverter. The read
        ended on the unbuffered signal, so at low codes the columns saw a runt sae pulse.
@@ -456,6 +456,11 @@ calibration logic's own work, and its figures name their runs.
      - low
      - The set flip-flops take start through an always_comb, which gives a time-zero edge.
      - reset bench, met
+   * - DS1
+     - The README's setup was the data latches'; the macro wrote wrong at it. No clock edge was named.
+     - medium
+     - The README gives no macro setup and names the clock edge.
+     - none; macro setup and slow clock edges untimed
 
 Changes to the plan since the review
 ------------------------------------

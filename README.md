@@ -73,7 +73,7 @@ corners (killed for memory), and the rewritten delay-line bench alone at sf_hot 
 | disturb | 0 | 0 at every corner | met |
 | sense_mismatch, 4 samples | 0 | 0 at every sample of tt, ff_hot, fs_cold and sf_hot; 9, 0, 0 and 0 at ss_cold (CI run of ec3b2bf) | open |
 | cross_read (project), 4 samples | 0 | calibrated at 0.95 V, 0 C and read at 1.1 V, 70 C: 16, 16, 9 and 9 at ff_hot (-0.5 to 54.8 mV at sae); the reverse: 9, 11, 0 and 0 at ss_cold (CI run of ec3b2bf) | open |
-| access | at most 20 ns (stretch 10) | 19.4 at ss_cold | met, stretch unmet |
+| access | at most 20 ns (stretch 10) | 19.4 at ss_cold, with a 0.1 ns clock edge (see Ports) | met, stretch unmet |
 | leakage | at most 0.5 uA | 0.432 at ff_hot: VDD 0.398, VPB 0.007, VNB 0.026, logic 0.001 (leakage bench alone on the next commits, see below) | met |
 | leakage_ratio | at least 3 | 4.57 at ff_hot | met |
 | read_snm, 30 samples | at least 60 mV | worst 132.5 at tt, 138.1 at ss_cold, 133.8 at ff_hot, 166.5 at fs_cold, 62.9 at sf_hot | met |
@@ -82,7 +82,7 @@ corners (killed for memory), and the rewritten delay-line bench alone at sf_hot 
 | stress | at most 1.8 V | 1.748 at tt, 1.773 at ss_cold, 1.799 at ff_hot, 1.787 at fs_cold, 1.761 at sf_hot, over power-up, accesses and power-down (CI run of ec3b2bf, see below) | met |
 | startup | 0 | 0 at every corner | met |
 | delay_step_min, delay_step_max (project) | 0.5 to 1.5 | 0.95 to 1.03 over every corner | met |
-| latch_hold (project) | at most 0.6 ns | -0.2 at tt, -0.5 at ss_cold, 0.0 at ff_hot, -0.6 at fs_cold, -0.1 at sf_hot | met |
+| latch_hold (project) | at most 0.6 ns | -0.2 at tt, -0.5 at ss_cold, 0.0 at ff_hot, -0.6 at fs_cold, -0.1 at sf_hot (CI run of 89bf2e0) | met |
 | sae_width (project, control bench) | at least 3.63 ns | 7.35 at tt, 19.82 at ss_cold, 3.41 at ff_hot, 13.75 at fs_cold, 7.79 at sf_hot | open |
 | act_to_wlen (project, control bench) | at most 4.2 ns | 2.64 at tt, 6.78 at ss_cold, 1.63 at ff_hot, 3.40 at fs_cold, 3.08 at sf_hot | open |
 | cal_transistor_code (project) | 0 | 0 at tt, ff_hot, fs_cold, sf_hot; 7 at ss_cold (code 0 kept instead of 7) | open |
@@ -262,10 +262,19 @@ nfets whose gates sit at VPB, so they stay at VSS under the devices held at VPB.
 the cells' low nodes are not held, and the fall couples them to about -0.19 V (fs_cold). The stress
 bench ramps the supplies in this order at that slew, and takes VDD down in 1 us and in 1 ms.
 
-addr, din and we are latched by latches that close on the rising edge of clk. Against the 50% point
-of the clk pin, they need a setup time of 2.6 ns and a hold time of 0.0 ns over the five corners
-(control bench, schematic: setup 0.7 ns at tt and 2.6 ns at ss_cold, hold -0.1 ns at tt, -0.4 ns at
-ss_cold and 0.0 ns at ff_hot). The benches change inputs 1 ns after each rising edge.
+addr, din and we are latched by latches that close on the rising edge of clk. The control bench
+reads its data latches 15 ns after the edge: against the 50% point of the clk pin they capture with
+0.7 ns of setup at tt, 2.4 ns at ss_cold, 0.3 ns at ff_hot, 0.8 ns at fs_cold and 1.0 ns at sf_hot,
+and they need a hold of at most 0.0 ns, at ff_hot (row latch_hold; schematic, in-session CI run of
+89bf2e0, 0.1 ns edges). That bench does not time the address or we through the decoder and the
+write select, which use the latch outputs at once. Runs of the whole macro with addr, din and we
+changing that long before the edge wrote or read a wrong word at tt and at ss_cold, so the macro's
+setup time is longer and is not given. The benches change inputs 1 ns after each rising edge and
+hold them to the next.
+
+The access, latch and energy figures here are taken with clk driven by a 0.1 ns ramp through
+200 ohm. A slower clock edge lengthens the access, and no slower edge has been timed in a run of the
+project.
 
 ## Layout of the project
 
