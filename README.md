@@ -73,7 +73,7 @@ corners (killed for memory), and the rewritten delay-line bench alone at sf_hot 
 | disturb | 0 | 0 at every corner | met |
 | sense_mismatch, 4 samples | 0 | 0 at every sample of tt, ff_hot, fs_cold and sf_hot; 9, 0, 0 and 0 at ss_cold (CI run of ec3b2bf) | open |
 | cross_read (project), 4 samples | 0 | calibrated at 0.95 V, 0 C and read at 1.1 V, 70 C: 16, 16, 9 and 9 at ff_hot (-0.5 to 54.8 mV at sae); the reverse: 9, 11, 0 and 0 at ss_cold (CI run of ec3b2bf) | open |
-| access | at most 20 ns (stretch 10) | 19.4 at ss_cold, with a 0.1 ns clock edge (see Ports) | met, stretch unmet |
+| access | at most 20 ns (stretch 10) | 19.4 at ss_cold, with a 0.1 ns clock edge (see Ports; periphery schematic, row extracted, CI run of 1545fb8) | met, stretch unmet |
 | leakage | at most 0.5 uA | 0.432 at ff_hot: VDD 0.398, VPB 0.007, VNB 0.026, logic 0.001 (leakage bench alone on the next commits, see below) | met |
 | leakage_ratio | at least 3 | 4.57 at ff_hot | met |
 | read_snm, 30 samples | at least 60 mV | worst 132.5 at tt, 138.1 at ss_cold, 133.8 at ff_hot, 166.5 at fs_cold, 62.9 at sf_hot | met |
